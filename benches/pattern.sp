@@ -1,0 +1,161 @@
+* sram16x16 pattern bench: checkerboard and inverse by sram_bist in Icarus
+
+* ==============================================================================
+* pattern.sp   whole-macro checkerboard test driven by sram_bist
+* ==============================================================================
+
+.param vdd=1.8
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+* The macro has a supply of its own, so that its current is kept apart from
+* the kit cells around it.
+
+.include ../spice/sram16x16.spice
+
+vmacro vdd_macro 0 {vdd}
+venv   vdd_env   0 {vdd}
+
+xdut vdd_macro 0 reset req we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ ack q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ sram16x16
+
+* ------------------------------------------------------------------------------
+* Self-test
+* ------------------------------------------------------------------------------
+* sram_bist runs in Icarus with its 50 MHz clock and reset inside the
+* cosimulation. The reset bit comes out inverted and is inverted again here,
+* so that reset is high at the operating point.
+
+adut [read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n read_q10_n
++ read_q9_n read_q8_n read_q7_n read_q6_n read_q5_n read_q4_n read_q3_n read_q2_n
++ read_q1_n read_q0_n]
++ [~bist_reset bist_req bist_we bist_a3 bist_a2 bist_a1 bist_a0
++ bist_d15 bist_d14 bist_d13 bist_d12 bist_d11 bist_d10 bist_d9 bist_d8
++ bist_d7 bist_d6 bist_d5 bist_d4 bist_d3 bist_d2 bist_d1 bist_d0
++ bist_done
++ bist_bits9 bist_bits8 bist_bits7 bist_bits6 bist_bits5
++ bist_bits4 bist_bits3 bist_bits2 bist_bits1 bist_bits0
++ bist_errors9 bist_errors8 bist_errors7 bist_errors6 bist_errors5
++ bist_errors4 bist_errors3 bist_errors2 bist_errors1 bist_errors0]
++ bist
+.model bist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pattern_cosim.vvp"] delay=10p
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+* Bridges with 100 ps edges, then a kit buffer on every input of the macro.
+
+adrive [bist_reset bist_req bist_we bist_a3 bist_a2 bist_a1 bist_a0 bist_d15 bist_d14
++ bist_d13 bist_d12 bist_d11 bist_d10 bist_d9 bist_d8 bist_d7 bist_d6 bist_d5 bist_d4
++ bist_d3 bist_d2 bist_d1 bist_d0]
++ [drive_reset drive_req drive_we drive_a3 drive_a2 drive_a1 drive_a0 drive_d15
++ drive_d14 drive_d13 drive_d12 drive_d11 drive_d10 drive_d9 drive_d8 drive_d7
++ drive_d6 drive_d5 drive_d4 drive_d3 drive_d2 drive_d1 drive_d0]
++ to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1f t_rise=100p t_fall=100p
+
+xbuf_reset  drive_reset  0 0 vdd_env vdd_env reset  sky130_fd_sc_hd__buf_2
+xbuf_req    drive_req    0 0 vdd_env vdd_env req    sky130_fd_sc_hd__buf_2
+xbuf_we     drive_we     0 0 vdd_env vdd_env we     sky130_fd_sc_hd__buf_2
+xbuf_a0     drive_a0     0 0 vdd_env vdd_env a0     sky130_fd_sc_hd__buf_2
+xbuf_a1     drive_a1     0 0 vdd_env vdd_env a1     sky130_fd_sc_hd__buf_2
+xbuf_a2     drive_a2     0 0 vdd_env vdd_env a2     sky130_fd_sc_hd__buf_2
+xbuf_a3     drive_a3     0 0 vdd_env vdd_env a3     sky130_fd_sc_hd__buf_2
+xbuf_d0     drive_d0     0 0 vdd_env vdd_env d0     sky130_fd_sc_hd__buf_2
+xbuf_d1     drive_d1     0 0 vdd_env vdd_env d1     sky130_fd_sc_hd__buf_2
+xbuf_d2     drive_d2     0 0 vdd_env vdd_env d2     sky130_fd_sc_hd__buf_2
+xbuf_d3     drive_d3     0 0 vdd_env vdd_env d3     sky130_fd_sc_hd__buf_2
+xbuf_d4     drive_d4     0 0 vdd_env vdd_env d4     sky130_fd_sc_hd__buf_2
+xbuf_d5     drive_d5     0 0 vdd_env vdd_env d5     sky130_fd_sc_hd__buf_2
+xbuf_d6     drive_d6     0 0 vdd_env vdd_env d6     sky130_fd_sc_hd__buf_2
+xbuf_d7     drive_d7     0 0 vdd_env vdd_env d7     sky130_fd_sc_hd__buf_2
+xbuf_d8     drive_d8     0 0 vdd_env vdd_env d8     sky130_fd_sc_hd__buf_2
+xbuf_d9     drive_d9     0 0 vdd_env vdd_env d9     sky130_fd_sc_hd__buf_2
+xbuf_d10    drive_d10    0 0 vdd_env vdd_env d10    sky130_fd_sc_hd__buf_2
+xbuf_d11    drive_d11    0 0 vdd_env vdd_env d11    sky130_fd_sc_hd__buf_2
+xbuf_d12    drive_d12    0 0 vdd_env vdd_env d12    sky130_fd_sc_hd__buf_2
+xbuf_d13    drive_d13    0 0 vdd_env vdd_env d13    sky130_fd_sc_hd__buf_2
+xbuf_d14    drive_d14    0 0 vdd_env vdd_env d14    sky130_fd_sc_hd__buf_2
+xbuf_d15    drive_d15    0 0 vdd_env vdd_env d15    sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Outputs
+* ------------------------------------------------------------------------------
+* Every output of the macro loads a kit inverter, and the inverters are read.
+
+xinv_ack  ack  0 0 vdd_env vdd_env ack_n  sky130_fd_sc_hd__inv_1
+xinv_q0   q0   0 0 vdd_env vdd_env q0_n   sky130_fd_sc_hd__inv_1
+xinv_q1   q1   0 0 vdd_env vdd_env q1_n   sky130_fd_sc_hd__inv_1
+xinv_q2   q2   0 0 vdd_env vdd_env q2_n   sky130_fd_sc_hd__inv_1
+xinv_q3   q3   0 0 vdd_env vdd_env q3_n   sky130_fd_sc_hd__inv_1
+xinv_q4   q4   0 0 vdd_env vdd_env q4_n   sky130_fd_sc_hd__inv_1
+xinv_q5   q5   0 0 vdd_env vdd_env q5_n   sky130_fd_sc_hd__inv_1
+xinv_q6   q6   0 0 vdd_env vdd_env q6_n   sky130_fd_sc_hd__inv_1
+xinv_q7   q7   0 0 vdd_env vdd_env q7_n   sky130_fd_sc_hd__inv_1
+xinv_q8   q8   0 0 vdd_env vdd_env q8_n   sky130_fd_sc_hd__inv_1
+xinv_q9   q9   0 0 vdd_env vdd_env q9_n   sky130_fd_sc_hd__inv_1
+xinv_q10  q10  0 0 vdd_env vdd_env q10_n  sky130_fd_sc_hd__inv_1
+xinv_q11  q11  0 0 vdd_env vdd_env q11_n  sky130_fd_sc_hd__inv_1
+xinv_q12  q12  0 0 vdd_env vdd_env q12_n  sky130_fd_sc_hd__inv_1
+xinv_q13  q13  0 0 vdd_env vdd_env q13_n  sky130_fd_sc_hd__inv_1
+xinv_q14  q14  0 0 vdd_env vdd_env q14_n  sky130_fd_sc_hd__inv_1
+xinv_q15  q15  0 0 vdd_env vdd_env q15_n  sky130_fd_sc_hd__inv_1
+
+aread [ack_n q15_n q14_n q13_n q12_n q11_n q10_n q9_n q8_n q7_n q6_n q5_n q4_n q3_n q2_n
++ q1_n q0_n]
++ [read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n read_q10_n
++ read_q9_n read_q8_n read_q7_n read_q6_n read_q5_n read_q4_n read_q3_n read_q2_n
++ read_q1_n read_q0_n]
++ to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* ------------------------------------------------------------------------------
+* Counts
+* ------------------------------------------------------------------------------
+* done and the two counts of the self-test as 0 and 1 V levels.
+
+acount [bist_done bist_bits9 bist_bits8 bist_bits7 bist_bits6 bist_bits5 bist_bits4
++ bist_bits3 bist_bits2 bist_bits1 bist_bits0 bist_errors9 bist_errors8 bist_errors7
++ bist_errors6 bist_errors5 bist_errors4 bist_errors3 bist_errors2 bist_errors1
++ bist_errors0]
++ [done bits9 bits8 bits7 bits6 bits5 bits4 bits3 bits2 bits1 bits0 errors9 errors8
++ errors7 errors6 errors5 errors4 errors3 errors2 errors1 errors0]
++ to_count
+.model to_count dac_bridge out_low=0 out_high=1 out_undef=0.5
++ input_load=1f t_rise=100p t_fall=100p
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+* The .tran step is the longest step that ngspice takes, and XSPICE forces
+* trtol=1. A 5 ns step matched a 50 ps step within 35 ps on every edge of a
+* kit-cell delay chain standing in for the macro, with a ninth of the time
+* points. The run stops when done rises, near 7.8 us at 50 MHz. The last
+* 22 us leave room for four hung accesses (5.2 us each, watchdog and reset).
+
+.tran 5n 30u
+
+.control
+save done bits9 bits8 bits7 bits6 bits5 bits4 bits3 bits2 bits1 bits0 errors9 errors8 errors7 errors6 errors5 errors4 errors3 errors2 errors1 errors0
+stop when v(done) > 0.5
+run
+rusage all
+
+let last         = length(time) - 1
+let weight       = 1
+let bits_correct = 0
+let errors       = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  let bits_correct = bits_correct + weight * v(bits$bit)[last]
+  let errors       = errors + weight * v(errors$bit)[last]
+  let weight       = 2 * weight
+end
+print bits_correct
+print errors
+.endc
+
+.end

@@ -1,0 +1,43 @@
+* ==============================================================================
+* completion.spice   completion trees over the 16 columns
+* ==============================================================================
+
+.subckt completion done0 done1 done2 done3 done4 done5 done6 done7 done8 done9
++ done10 done11 done12 done13 done14 done15 mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8
++ mt9 mt10 mt11 mt12 mt13 mt14 mt15 mf0 mf1 mf2 mf3 mf4 mf5 mf6 mf7 mf8 mf9 mf10
++ mf11 mf12 mf13 mf14 mf15 reset done match mismatch vdd vss
+
+* ------------------------------------------------------------------------------
+* Done tree
+* ------------------------------------------------------------------------------
+* Rises when every column has a rail up, falls when every column is neutral.
+
+xd0 done0  done1  done2  done3  reset dg0 vdd vss celement4
+xd1 done4  done5  done6  done7  reset dg1 vdd vss celement4
+xd2 done8  done9  done10 done11 reset dg2 vdd vss celement4
+xd3 done12 done13 done14 done15 reset dg3 vdd vss celement4
+xd4 dg0 dg1 dg2 dg3 reset done vdd vss celement4
+
+* ------------------------------------------------------------------------------
+* Match tree
+* ------------------------------------------------------------------------------
+
+xm0 mt0  mt1  mt2  mt3  reset mg0 vdd vss celement4
+xm1 mt4  mt5  mt6  mt7  reset mg1 vdd vss celement4
+xm2 mt8  mt9  mt10 mt11 reset mg2 vdd vss celement4
+xm3 mt12 mt13 mt14 mt15 reset mg3 vdd vss celement4
+xm4 mg0 mg1 mg2 mg3 reset match vdd vss celement4
+
+* ------------------------------------------------------------------------------
+* Mismatch
+* ------------------------------------------------------------------------------
+* An OR, not a C-element tree, so that one failing column among fifteen good
+* ones still raises it. The controller reads it only once done is high.
+
+xf0 mf0  mf1  mf2  mf3  fg0 vdd vss nor4
+xf1 mf4  mf5  mf6  mf7  fg1 vdd vss nor4
+xf2 mf8  mf9  mf10 mf11 fg2 vdd vss nor4
+xf3 mf12 mf13 mf14 mf15 fg3 vdd vss nor4
+xf4 fg0 fg1 fg2 fg3 mismatch vdd vss nand4
+
+.ends
