@@ -64,9 +64,10 @@ xinv_q   q   0 0 vdd_env vdd_env q_n   sky130_fd_sc_hd__inv_1
 * Analysis
 * ------------------------------------------------------------------------------
 * A 200 ps step with trtol=1 under gear moved no edge of a write and a read
-* by more than 20 ps against a 20 ps step.
+* by more than 20 ps against a 20 ps step. KLU moved the write margin at tt by
+* 10 ps of 8.8 ns and took a third of the time.
 
-.option method=gear trtol=1
+.option method=gear trtol=1 klu
 .tran 200p 200n
 
 .control

@@ -102,10 +102,11 @@ xinv_q15  q15  0 0 vdd_env vdd_env q15_n  sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* A 200 ps step with trtol=1 under gear moved no edge of a write and a read
-* by more than 20 ps against a 20 ps step.
+* This bench judges function, not timing. On the access bench's six accesses
+* at tt, trap with reltol=2e-3 and KLU took half the time of gear at the
+* default reltol and moved the read latency by 1%.
 
-.option method=gear trtol=1
+.option method=trap reltol=2e-3 klu
 .tran 200p 300n
 
 .control

@@ -1,0 +1,55 @@
+.. ==============================================================================
+.. failures.rst   design failures met while building the SRAM macro
+.. ==============================================================================
+
+Design failures
+===============
+
+Each failure met on the way is kept here with its cause and its fix. Figures
+name the run that showed them.
+
+1 Cells metastable at the operating point
+-----------------------------------------
+
+The first whole-macro runs drew 4.7 mA from vdd at the operating point, and
+every cell sat at 0.76 V on both nodes. A cell with no mismatch is exactly
+symmetric, so the operating point finds its metastable state. The benches now
+start each cell holding 0 with .nodeset on q, and the access bench at tt
+starts with 22 nA from the macro's supply (``signoff sim signoff/sram16x16.toml
+access --corner tt``).
+
+2 Energy of a write and a read over its limit
+---------------------------------------------
+
+The access bench at tt measured 11.0 pJ for a flipping write and a read
+against the specification's 10 pJ (drive 3.93 pJ, verify 3.77 pJ, read
+3.28 pJ, run ``signoff sim signoff/sram16x16.toml access --corner tt``). A
+one-column run split the read into precharge 77 fJ, detector 43 fJ,
+controller and trees 536 fJ and decoder 74 fJ a column. The controller's
+shared lines and the 16 detectors take most of it, not the bitlines. This is
+the first recorded attempt. The row stays on the pending list with its best
+figure until the periphery is resized.
+
+3 Read cycle measured from the wrong edge
+-----------------------------------------
+
+The first access bench printed a read cycle of 10.1 ns, taken from req rising
+to ack falling. That included the environment's own delay before it dropped
+req. The read cycle is the read latency plus the return phase (req falling to
+ack falling), and the bench now adds the two.
+
+4 Access count off in the environment
+-------------------------------------
+
+The access environment reported 80 correct bits where 64 were read. It
+counted each word with $countones in Icarus, which gave a wrong sum for the
+comparison vector. The count is now taken bit by bit in a loop.
+
+5 Whole-macro run far over its CPU budget
+-----------------------------------------
+
+The access bench at tt took 803 s of analysis for six accesses, 48 ms a Newton
+iteration on about 3,450 MOSFETs and 19,500 equations. The default sparse
+solver took most of each iteration. With .option klu the same run took 300 s
+with the same time points. The pattern bench's cost and what else was tried
+are in the CPU budget note.
