@@ -6,14 +6,14 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := bitcell precharge write_driver detector celement celement3 celement4
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL      := rtl/sram_bist.sv
-BENCHES  := pattern access startup
+BENCHES  := pattern access startup retry
 COSIM    := $(BENCHES:%=build/rtl/%_cosim.vvp)
 CONFIG   := signoff/sram16x16.toml
 
 # Each whole-macro ngspice run holds about 3 GB, so at most six run at once.
 JOBS     := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all netlists rtl schematics typical test clean
+.PHONY: all netlists rtl schematics logic-bench typical test clean
 
 all: netlists rtl
 
@@ -32,7 +32,7 @@ $(NETLISTS) &: $(LEAVES:%=xschem/%.sch)
 
 # Cosimulated logic
 # Each bench's Icarus part, run by ngspice's d_cosim.
-rtl: $(COSIM)
+rtl: $(COSIM) build/rtl/logic_bench.vvp
 
 build/rtl/pattern_cosim.vvp: $(RTL) benches/pattern_cosim.sv
 	mkdir -p build/rtl
@@ -45,6 +45,20 @@ build/rtl/access_cosim.vvp: benches/access_cosim.sv
 build/rtl/startup_cosim.vvp: benches/startup_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+build/rtl/retry_cosim.vvp: benches/retry_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Logic bench
+# sram_bist around a behavioural macro in Icarus, printing its failures and
+# the outputs left unknown after reset.
+build/rtl/logic_bench.vvp: $(RTL) benches/logic_bench.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL) benches/logic_bench.sv
+
+logic-bench: build/rtl/logic_bench.vvp
+	vvp -n build/rtl/logic_bench.vvp
 
 # Typical corner
 # The macro's main benches at 1.8 V, tt, 27 C, with their figures.

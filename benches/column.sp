@@ -28,10 +28,10 @@ xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 
 * Every cell starts holding 0, so the write of 1 to row 3 flips its cell.
 
-.nodeset v(xcol.xc0.q)=0 v(xcol.xc1.q)=0 v(xcol.xc2.q)=0 v(xcol.xc3.q)=0
-.nodeset v(xcol.xc4.q)=0 v(xcol.xc5.q)=0 v(xcol.xc6.q)=0 v(xcol.xc7.q)=0
-.nodeset v(xcol.xc8.q)=0 v(xcol.xc9.q)=0 v(xcol.xc10.q)=0 v(xcol.xc11.q)=0
-.nodeset v(xcol.xc12.q)=0 v(xcol.xc13.q)=0 v(xcol.xc14.q)=0 v(xcol.xc15.q)=0
+.ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd} v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vdd} v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vdd} v(xcol.xc3.q)=0 v(xcol.xc3.qb)={vdd}
+.ic v(xcol.xc4.q)=0 v(xcol.xc4.qb)={vdd} v(xcol.xc5.q)=0 v(xcol.xc5.qb)={vdd} v(xcol.xc6.q)=0 v(xcol.xc6.qb)={vdd} v(xcol.xc7.q)=0 v(xcol.xc7.qb)={vdd}
+.ic v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd} v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd} v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd} v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
+.ic v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd} v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd} v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd} v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Stimulus

@@ -13,10 +13,14 @@ name the run that showed them.
 
 The first whole-macro runs drew 4.7 mA from vdd at the operating point, and
 every cell sat at 0.76 V on both nodes. A cell with no mismatch is exactly
-symmetric, so the operating point finds its metastable state. The benches now
-start each cell holding 0 with .nodeset on q, and the access bench at tt
-starts with 22 nA from the macro's supply (``signoff sim signoff/sram16x16.toml
-access --corner tt``).
+symmetric, so the operating point finds its metastable state. .nodeset on q
+was tried first. The opposite bench then read 8 of 16 bits at fast_hot
+(``signoff sim signoff/sram16x16.toml opposite --corner fast_hot``), because
+the nodesets were lost on the way to the operating point: the cell meant to
+hold 1 sat at 0 and its neighbours at 0.65 V. The benches now set both nodes
+of every cell with .ic, which holds them through the operating point and
+frees them at the start of the transient. The same run then read 16 of 16
+bits at 1.35 and 1.95 V.
 
 2 Energy of a write and a read over its limit
 ---------------------------------------------
