@@ -31,9 +31,10 @@ in signoff/pending.
      - A retry holds the word line open one completion round trip longer.
        The drive margin is measured. A cell that never flips leaves the
        handshake open, and the self-test's watchdog counts it.
-     - column bench, drive_margin_ps at every corner. The 40-sample run at
-       fs_cold and the two robustness cases (d changed after the drive, word
-       line held low) are not built yet.
+     - column bench, drive_margin_ps at every corner and in 40 samples at
+       fs_cold. retry bench (d15 changed as the first verify opens) at tt,
+       slow_cold and fast_hot. The case with the word line held low is not
+       built yet.
    * - R2
      - A read acknowledged while the word line is still falling lets an
        address changed at ack pulse another row, and a return phase chosen
@@ -56,8 +57,8 @@ in signoff/pending.
        write was never simulated.
      - medium
      - fs_cold is the weak-write corner and sf_hot the weak-read corner.
-     - column bench at fs_cold. The project's 40-sample rows at fs_cold are
-       not built yet.
+     - column bench at fs_cold with 40 samples, rows write_margin_fs_cold
+       and drive_margin_fs_cold.
    * - R5
      - Energy of a write and a read estimated at 8 to 11.5 pJ against 10 pJ.
      - high
@@ -93,8 +94,9 @@ in signoff/pending.
      - high
      - mismatch is the OR of the 16 mf rails, taken only with done through
        a C-element in the controller.
-     - Fixed in the completion block. The macro run in which one column
-       fails its first verify is not built yet.
+     - Fixed in the completion block. retry bench: the first verify fails
+       in column 15 alone, the write drives again and the word reads back
+       7FFF (row write_retry).
    * - C3
      - Precharge is accepted at the detector threshold, so a residue on the
        bitline just driven low can favour d in the verify read.
