@@ -13,7 +13,7 @@ CONFIG   := signoff/sram16x16.toml
 # Each whole-macro ngspice run holds about 3 GB, so at most six run at once.
 JOBS     := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all netlists rtl schematics logic-bench typical test clean
+.PHONY: all netlists rtl schematics logic-bench logic-flow typical test clean
 
 all: netlists rtl
 
@@ -59,6 +59,12 @@ build/rtl/logic_bench.vvp: $(RTL) benches/logic_bench.sv
 
 logic-bench: build/rtl/logic_bench.vvp
 	vvp -n build/rtl/logic_bench.vvp
+
+# Logic flow
+# sram_bist placed and routed by the kit's OpenROAD flow, timed at its slow
+# and fast corners.
+logic-flow:
+	flow/logic_flow.sh
 
 # Typical corner
 # The macro's main benches at 1.8 V, tt, 27 C, with their figures.

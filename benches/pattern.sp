@@ -61,7 +61,9 @@ adut [read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n read_q10
 + bist_errors9 bist_errors8 bist_errors7 bist_errors6 bist_errors5
 + bist_errors4 bist_errors3 bist_errors2 bist_errors1 bist_errors0]
 + bist
-.model bist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pattern_cosim.vvp"] delay=10p
+* Icarus can't step back, so the cosimulation is declared irreversible and
+* runs only once every other model has accepted the time point.
+.model bist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pattern_cosim.vvp"] delay=10p irreversible=1
 
 * ------------------------------------------------------------------------------
 * Inputs

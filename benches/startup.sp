@@ -54,7 +54,9 @@ aenv [ack_n q15_n q14_n q13_n q12_n q11_n q10_n q9_n q8_n q7_n q6_n q5_n q4_n
 + env_d7 env_d6 env_d5 env_d4 env_d3 env_d2 env_d1 env_d0
 + env_done env_idle env_match]
 + environment
-.model environment d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/startup_cosim.vvp"] delay=10p
+* Icarus can't step back, so the cosimulation is declared irreversible and
+* runs only once every other model has accepted the time point.
+.model environment d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/startup_cosim.vvp"] delay=10p irreversible=1
 
 * ------------------------------------------------------------------------------
 * Inputs

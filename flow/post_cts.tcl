@@ -9,7 +9,6 @@ set ::clock_tree_built 1
 source $::env(BIST_SDC)
 
 # Repair
-estimate_parasitics -placement
 repair_timing_helper
 detailed_placement
 check_placement -verbose
