@@ -45,11 +45,19 @@ xdut vdd_macro 0 reset req we a0 a1 a2 a3
 * ------------------------------------------------------------------------------
 * Self-test
 * ------------------------------------------------------------------------------
-* sram_bist runs in Icarus with its 50 MHz clock and reset inside the
+* sram_bist runs in Icarus, with its reset counted from the clock inside the
 * cosimulation. The reset bit comes out inverted and is inverted again here,
 * so that reset is high at the operating point.
 
-adut [read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n read_q10_n
+* Clock
+* A 50 MHz XSPICE oscillator. Icarus holds no delay of its own, because the
+* shim can't step back past a time that Icarus has already reached.
+
+aclock 0 clock bist_clock
+.model bist_clock d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5
++ init_phase=0 rise_delay=10p fall_delay=10p
+
+adut [clock read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n read_q10_n
 + read_q9_n read_q8_n read_q7_n read_q6_n read_q5_n read_q4_n read_q3_n read_q2_n
 + read_q1_n read_q0_n]
 + [~bist_reset bist_req bist_we bist_a3 bist_a2 bist_a1 bist_a0

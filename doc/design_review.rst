@@ -86,8 +86,9 @@ in signoff/pending.
      - high
      - pc_n falls as soon as row falls in a read, before ack, and the q
        latch holds while both rails are neutral.
-     - Fixed in the controller and detector. The read with req held for
-       100 us at fast_hot and sf_hot is not built yet.
+     - hold bench: a read of row 5 against 15 opposite cells a column, with
+       req held 100 us after ack, at fast_hot and sf_hot (row read_hold).
+       16 of 16 bits held at both.
    * - C2
      - A write that fails in only some columns deadlocks, because a
        C-element tree for mismatch needs every column.
