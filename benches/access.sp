@@ -47,25 +47,18 @@ xdut vdd_macro 0 reset req we a0 a1 a2 a3
 * ------------------------------------------------------------------------------
 * The access sequence runs in Icarus and answers each edge of ack.
 
-* Milestones
-* The environment's own times come from these sources, since Icarus holds
-* no delay of its own.
-
-vmile_release  s_release  0 pwl(0 0 5n 0 5.1n 1)
-vmile_start    s_start    0 pwl(0 0 11n 0 11.1n 1)
-amile [s_release s_start] [mile_release mile_start] to_milestone
-.model to_milestone adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
-
-aenv [mile_release mile_start ack_n q15_n q14_n q13_n q12_n q11_n q10_n q9_n q8_n q7_n q6_n q5_n q4_n
-+ q3_n q2_n q1_n q0_n]
+aenv [read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n
++ read_q10_n read_q9_n read_q8_n read_q7_n read_q6_n read_q5_n read_q4_n
++ read_q3_n read_q2_n read_q1_n read_q0_n]
 + [~env_reset env_req env_we env_a3 env_a2 env_a1 env_a0
 + env_d15 env_d14 env_d13 env_d12 env_d11 env_d10 env_d9 env_d8
 + env_d7 env_d6 env_d5 env_d4 env_d3 env_d2 env_d1 env_d0
 + env_done env_bits6 env_bits5 env_bits4 env_bits3 env_bits2 env_bits1 env_bits0]
 + environment
-* Icarus can't step back, so the cosimulation is declared irreversible and
-* runs only once every other model has accepted the time point.
-.model environment d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/access_cosim.vvp"] delay=10p irreversible=1
+* The output delay is the longest .tran step, so an output that Icarus makes
+* within a step goes out directly. A shorter delay cuts the step back after
+* Icarus has passed it, which the shim reports as a time reversal.
+.model environment d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/access_cosim.vvp"] delay=200p
 
 * ------------------------------------------------------------------------------
 * Inputs

@@ -5,13 +5,9 @@
 `timescale 1ns / 1ps
 
 // Ports map onto the d_cosim vectors in declaration order, most significant
-// bit first, and none is wider than 32 bits. Icarus holds no delay of its own:
-// the shim can't step back, and a time point that ngspice rejects after
-// Icarus has run ahead to its next delay stops the run. Every time comes in
-// as an input, from the deck's milestone sources or from the macro.
+// bit first, and none is wider than 32 bits.
 
 module access_cosim (
-  input  logic [1:0]  milestone,
   input  logic [16:0] macro_out,
   output logic [22:0] macro_in,
   output logic [7:0]  result
@@ -46,13 +42,12 @@ module access_cosim (
   assign q   = ~macro_out[15:0];
 
   initial begin
-    @(posedge milestone[1]);
-    reset = 1'b0;
+    #5 reset = 1'b0;
+    #5;
     {we, a, d} = {op_write[0], op_row[0], op_data[0]};
 
-    @(posedge milestone[0]);
     for (int n = 0; n < ACCESSES; n++) begin
-      req = 1'b1;
+      #1 req = 1'b1;
       @(posedge ack);
       // Counted bit by bit, because Icarus miscounts $countones of an
       // expression.
@@ -61,7 +56,7 @@ module access_cosim (
           bits_correct = bits_correct + 7'(q[bit_index] == op_data[n][bit_index]);
       if (n + 1 < ACCESSES)
         {we, a, d} = {op_write[n + 1], op_row[n + 1], op_data[n + 1]};
-      req = 1'b0;
+      #1 req = 1'b0;
       @(negedge ack);
     end
     done = 1'b1;

@@ -45,19 +45,11 @@ xdut vdd_macro 0 reset req we a0 a1 a2 a3
 * ------------------------------------------------------------------------------
 * Self-test
 * ------------------------------------------------------------------------------
-* sram_bist runs in Icarus, with its reset counted from the clock inside the
+* sram_bist runs in Icarus with its 50 MHz clock and reset inside the
 * cosimulation. The reset bit comes out inverted and is inverted again here,
 * so that reset is high at the operating point.
 
-* Clock
-* A 50 MHz XSPICE oscillator. Icarus holds no delay of its own, because the
-* shim can't step back past a time that Icarus has already reached.
-
-aclock 0 clock bist_clock
-.model bist_clock d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5
-+ init_phase=0 rise_delay=10p fall_delay=10p
-
-adut [clock read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n read_q10_n
+adut [read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n read_q10_n
 + read_q9_n read_q8_n read_q7_n read_q6_n read_q5_n read_q4_n read_q3_n read_q2_n
 + read_q1_n read_q0_n]
 + [~bist_reset bist_req bist_we bist_a3 bist_a2 bist_a1 bist_a0
@@ -69,9 +61,10 @@ adut [clock read_ack_n read_q15_n read_q14_n read_q13_n read_q12_n read_q11_n re
 + bist_errors9 bist_errors8 bist_errors7 bist_errors6 bist_errors5
 + bist_errors4 bist_errors3 bist_errors2 bist_errors1 bist_errors0]
 + bist
-* Icarus can't step back, so the cosimulation is declared irreversible and
-* runs only once every other model has accepted the time point.
-.model bist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pattern_cosim.vvp"] delay=10p irreversible=1
+* The output delay is the longest .tran step, so an output that Icarus makes
+* within a step goes out directly. A shorter delay cuts the step back after
+* Icarus has passed it, which the shim reports as a time reversal.
+.model bist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pattern_cosim.vvp"] delay=5n
 
 * ------------------------------------------------------------------------------
 * Inputs

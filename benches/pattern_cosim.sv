@@ -9,14 +9,13 @@
 // loops for ever on a wider one, so the outputs are split in two.
 
 module pattern_cosim (
-  input  logic        clk,
   input  logic [16:0] macro_out,
   output logic [22:0] macro_in,
   output logic [20:0] result
 );
 
+  logic        clk = 1'b0;
   logic        rst_n;
-  logic [1:0]  reset_count = 2'd0;
   logic        done, pass, mem_reset, req, we;
   logic [9:0]  errors, bits_correct;
   logic [3:0]  a;
@@ -25,16 +24,15 @@ module pattern_cosim (
   // ----------------------------------------------------------------------------
   // Clock and reset
   // ----------------------------------------------------------------------------
-  // The 50 MHz clock comes from an XSPICE oscillator in the deck, and Icarus
-  // holds no delay of its own. The shim can't step back, and a time point
-  // that ngspice rejects after Icarus has run ahead to its next delay stops
-  // the run. Reset is released on the third clock, and start is held high,
-  // so the test runs once.
+  // The clock is kept inside the cosimulation, so no analog clock node is
+  // simulated. start is held high, so the test runs once after reset.
 
-  always @(posedge clk)
-    if (reset_count != 2'd3) reset_count <= reset_count + 2'd1;
+  always #10 clk = ~clk;
 
-  assign rst_n = reset_count == 2'd3;
+  initial begin
+    rst_n = 1'b0;
+    #50 rst_n = 1'b1;
+  end
 
   // ----------------------------------------------------------------------------
   // Self-test

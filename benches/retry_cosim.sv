@@ -5,13 +5,9 @@
 `timescale 1ns / 1ps
 
 // Ports map onto the d_cosim vectors in declaration order, most significant
-// bit first, and none is wider than 32 bits. Icarus holds no delay of its own:
-// the shim can't step back, and a time point that ngspice rejects after
-// Icarus has run ahead to its next delay stops the run. Every time comes in
-// as an input, from the deck's milestone sources or from the macro.
+// bit first, and none is wider than 32 bits.
 
 module retry_cosim (
-  input  logic [1:0]  milestone,
   input  logic [17:0] macro_out,
   output logic [22:0] macro_in,
   output logic [5:0]  result
@@ -41,24 +37,21 @@ module retry_cosim (
   // the final data 7FFF and acknowledge only when every column matches.
 
   initial begin
-    @(posedge milestone[1]);
-    reset = 1'b0;
-    {we, a, d} = {1'b1, 4'd3, 16'hFFFF};
-
-    @(posedge milestone[0]);
-    req = 1'b1;
+    #5 reset = 1'b0;
+    #5 {we, a, d} = {1'b1, 4'd3, 16'hFFFF};
+    #1 req = 1'b1;
     @(posedge verify);
     d[15] = 1'b0;
     @(posedge ack);
     {we, a} = {1'b0, 4'd3};
-    req = 1'b0;
+    #1 req = 1'b0;
     @(negedge ack);
 
-    req = 1'b1;
+    #1 req = 1'b1;
     @(posedge ack);
     for (int bit_index = 0; bit_index < 16; bit_index++)
       bits_correct = bits_correct + 5'(q[bit_index] == d[bit_index]);
-    req = 1'b0;
+    #1 req = 1'b0;
     @(negedge ack);
     done = 1'b1;
   end

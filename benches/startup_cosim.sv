@@ -5,13 +5,9 @@
 `timescale 1ns / 1ps
 
 // Ports map onto the d_cosim vectors in declaration order, most significant
-// bit first, and none is wider than 32 bits. Icarus holds no delay of its own:
-// the shim can't step back, and a time point that ngspice rejects after
-// Icarus has run ahead to its next delay stops the run. Every time comes in
-// as an input, from the deck's milestone sources or from the macro.
+// bit first, and none is wider than 32 bits.
 
 module startup_cosim (
-  input  logic [2:0]  milestone,
   input  logic [16:0] macro_out,
   output logic [22:0] macro_in,
   output logic [2:0]  result
@@ -40,27 +36,22 @@ module startup_cosim (
   // ----------------------------------------------------------------------------
   // reset is held through the 200 ns ramp and released at 300 ns with req
   // low. The macro then idles for 100 ns, which the deck uses for standby.
-  // The milestones come at 300, 399 and 401 ns.
 
   initial begin
-    @(posedge milestone[2]);
-    reset = 1'b0;
+    #300 reset = 1'b0;
+    #99  idle  = !ack;
 
-    @(posedge milestone[1]);
-    idle = !ack;
-    {we, a, d} = {1'b1, ROW, WORD};
-
-    @(posedge milestone[0]);
-    req = 1'b1;
+    #1 {we, a, d} = {1'b1, ROW, WORD};
+    #1 req = 1'b1;
     @(posedge ack);
-    {we, a, d} = {1'b0, ROW, 16'h0000};
-    req = 1'b0;
+    #1 req = 1'b0;
     @(negedge ack);
 
-    req = 1'b1;
+    #1 {we, a, d} = {1'b0, ROW, 16'h0000};
+    #1 req = 1'b1;
     @(posedge ack);
     match = (q == WORD);
-    req = 1'b0;
+    #1 req = 1'b0;
     @(negedge ack);
     done = 1'b1;
   end

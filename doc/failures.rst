@@ -57,3 +57,25 @@ iteration on about 3,450 MOSFETs and 19,500 equations. The default sparse
 solver took most of each iteration. With .option klu the same run took 300 s
 with the same time points. The pattern bench's cost and what else was tried
 are in the CPU budget note.
+
+6 Environments stalled at 1.35 V
+--------------------------------
+
+The access, retry and startup benches hung at slow_cold and fs_cold after
+their first edge of ack, while the same decks passed at tt (``signoff sim
+signoff/sram16x16.toml access --corner slow_cold``). Their cosimulated
+environments took the analog outputs of the kit inverters, so ngspice put its
+own bridges there, whose thresholds do not fit a 1.35 V swing. They now read
+the outputs through the deck's adc bridges at half the supply, as the pattern
+bench already did.
+
+7 Time reversal in the Icarus shim
+----------------------------------
+
+With an output delay of 10 ps, the pattern bench at slow_cold printed 30
+"time reversal in Icarus Shim VPI" errors, and signoff voided the run although
+it read 512 of 512 bits. An output that Icarus made inside an analog step made
+d_cosim cut that step back, and where ngspice then stepped back further than
+the output, Icarus was already past it. The output delay of each cosimulation
+is now the longest .tran step (200 ps, 5 ns for the pattern bench), so the
+output goes out directly and no step is cut back.
