@@ -13,7 +13,7 @@ CONFIG   := signoff/sram16x16.toml
 # Each whole-macro ngspice run holds about 3 GB, so at most six run at once.
 JOBS     := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all netlists rtl schematics logic-bench logic-flow typical test clean
+.PHONY: all netlists rtl schematics logic-bench logic-flow typical plots test clean
 
 all: netlists rtl
 
@@ -71,6 +71,16 @@ logic-flow:
 typical: all
 	signoff sim $(CONFIG) pattern --corner tt
 	signoff sim $(CONFIG) access --corner tt
+
+# Plots
+# The datasheet's plots, from an snm run at sf_hot and a retry run at tt.
+SNM_RUN   := build/plots/snm/spec/snm/sf_hot_temp_125_vdd_1.35_sample_1
+RETRY_RUN := build/plots/retry/spec/retry/tt
+
+plots: all
+	signoff sim signoff/sram16x16.toml snm --corner sf_hot --out build/plots/snm
+	signoff sim signoff/sram16x16.toml retry --corner tt --out build/plots/retry
+	python3 doc/plots.py $(SNM_RUN) $(RETRY_RUN)
 
 # Tests
 # Unit tests, then the whole sign-off, then the list of what is still open.

@@ -154,10 +154,12 @@ acount [env_done env_bits4 env_bits3 env_bits2 env_bits1 env_bits0]
 .tran 200p 600n
 
 .control
-save ack vdd_macro xdut.xctl.rdl done bits4 bits3 bits2 bits1 bits0
+save req ack vdd_macro xdut.xctl.rdl xdut.wl3 xdut.verify xdut.match xdut.mismatch
+save done bits4 bits3 bits2 bits1 bits0
 stop when v(done) > 0.5
 run
 rusage all
+wrdata retry_wave.dat v(req) v(ack) v(xdut.wl3) v(xdut.verify) v(xdut.mismatch) v(xdut.match) v(xdut.xctl.rdl)
 
 * Figures
 * The long drive runs only after a mismatch. A write that never finished

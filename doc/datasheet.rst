@@ -169,3 +169,21 @@ read stability and the highest bitline leakage.
      - sf
      - 1.35 V
      - 125 C
+
+6 Plots
+-------
+
+Both plots are drawn by doc/plots.py through ``make plots``, from an snm run at
+sf_hot (sample 1 of 40) and a retry run at tt.
+
+.. image:: snm_butterfly.png
+
+The read butterfly of one mismatched cell at sf, 1.35 V, 125 C, with both
+bitlines held at the supply and the word line open.
+
+.. image:: write_retry.png
+
+A write of FFFF to row 3 whose d15 falls as the first verify opens. Column 15
+mismatches, the long drive writes the final word with the word line held open
+until the match rails answer, and the next verify matches in every column
+before ack rises. The read that follows returns 7FFF.

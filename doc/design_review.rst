@@ -33,8 +33,8 @@ in signoff/pending.
        handshake open, and the self-test's watchdog counts it.
      - column bench, drive_margin_ps at every corner and in 40 samples at
        fs_cold. retry bench (d15 changed as the first verify opens) at tt,
-       slow_cold and fast_hot. The case with the word line held low is not
-       built yet.
+       slow_cold and fast_hot. Planted fault wordline_held_low (row 3 never
+       opens) fails write_margin with a printed -10000 ps.
    * - R2
      - A read acknowledged while the word line is still falling lets an
        address changed at ack pulse another row, and a return phase chosen
@@ -78,8 +78,10 @@ in signoff/pending.
      - medium
      - Every bench prints its figures when ack never rises (a count, or a
        large negative margin), with the expected measures in may_fail.
-     - column, access, opposite, pattern and startup benches print their
-       figures from the end of the run whatever completed.
+     - column, access, opposite, pattern, retry, hold and startup benches
+       print their figures from the end of the run whatever completed.
+       Planted fault match_rails_swapped (every verify mismatches) fails
+       write_margin with a printed figure, not a void run.
    * - C1
      - After a read the bitlines float while req stays high, leak, and can
        raise the second rail and overwrite q.
