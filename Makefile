@@ -78,8 +78,8 @@ SNM_RUN   := build/plots/snm/spec/snm/sf_hot_temp_125_vdd_1.35_sample_1
 RETRY_RUN := build/plots/retry/spec/retry/tt
 
 plots: all
-	signoff sim signoff/sram16x16.toml snm --corner sf_hot --out build/plots/snm
-	signoff sim signoff/sram16x16.toml retry --corner tt --out build/plots/retry
+	signoff sim $(CONFIG) snm --corner sf_hot --out build/plots/snm
+	signoff sim $(CONFIG) retry --corner tt --out build/plots/retry
 	python3 doc/plots.py $(SNM_RUN) $(RETRY_RUN)
 
 # Tests
