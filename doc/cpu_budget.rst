@@ -45,6 +45,10 @@ slow_cold run with the 10 ps output delay also printed 30 time-reversal
 errors from the Icarus shim, so signoff gave it no value. Section 7 of the
 failure notes has the cause and the fix.
 
+In the whole sign-off on a clean clone (``make test``, 2026-12-24), the five
+pattern runs took 1,343 to 1,392 s each (tt 1,386 s, slow_cold 1,343 s), and
+the spec check took 2,441 s on six cores, 43 minutes for the whole CI run.
+
 With the 5 ns output delay the bench at slow_cold read 512 of 512 bits with
 no error, in 24.5 CPU minutes. It takes about 240 time points an access,
 inside the 300 of the budget, but 6.2 Newton iterations a point at about 15 ms

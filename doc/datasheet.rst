@@ -72,68 +72,70 @@ and released with req low.
 4 Characteristics
 -----------------
 
-The figures below were measured at the corners named, each by the command
-given. The sign-off in CI runs every row at all of its corners, and its
-report holds the figures of that run.
+The figures below are the worst over each row's corners in the whole sign-off
+(``make test`` on a clean clone of this tree, 2026-12-24). Every block was
+simulated from its schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 15 15 15 25
+   :widths: 40 18 17 25
 
    * - Figure
      - Limit
      - Measured
      - Corner
-     - Command
    * - Read latency, req to ack
      - at most 40 ns
-     - 7.15 ns
+     - 22.1 ns
+     - slow_cold
+   * - Read latency, req to ack
+     - at most 40 ns
+     - 7.16 ns
      - tt
-     - ``signoff sim signoff/sram16x16.toml access --corner tt``
    * - Read cycle, latency plus return phase
      - goal 6 ns
-     - 7.96 ns
+     - 7.97 ns
      - tt
-     - as above
    * - Energy, flipping write and read
      - at most 10 pJ
-     - 11.0 pJ (drive 3.93, verify 3.77, read 3.28)
+     - 11.0 pJ
      - tt
-     - as above
    * - Write margin, ack after the cell settles
      - at least 100 ps
-     - 8,829 ps
-     - tt
-     - ``signoff sim signoff/sram16x16.toml column --corner tt --samples 0``
+     - 6,364 ps
+     - fast_hot
    * - Write margin, 40 mismatch samples
      - at least 100 ps
-     - 17,907 ps, least of 40
-     - fs_cold
-     - ``signoff sim signoff/sram16x16.toml column --corner fs_cold``
+     - 6,290 ps
+     - fast_hot
    * - Drive margin, 40 mismatch samples
      - at least 0 ps
-     - 2,612 ps, least of 40
+     - 2,612 ps
      - fs_cold
-     - as above
    * - Read static noise margin, mean minus 3 sigma of 40
      - at least 50 mV
      - 239.7 mV
      - sf_hot, 1.35 V, 125 C
-     - ``signoff sim signoff/sram16x16.toml snm``
    * - Read with 15 opposite cells on the column
      - 16 of 16 bits
-     - 16 of 16 at 1.35 and 1.95 V
-     - fast_hot
-     - ``signoff sim signoff/sram16x16.toml opposite --corner fast_hot``
+     - 16 of 16
+     - fast_hot, 1.35 and 1.95 V
+   * - Read data held 100 us with req high
+     - 16 of 16 bits
+     - 16 of 16
+     - fast_hot, sf_hot
+   * - Checkerboard and inverse, 64 accesses
+     - 512 of 512 bits
+     - 512 of 512
+     - all five
    * - Standby current
      - goal 200 nA
-     - 31.6 nA
+     - 40.8 nA
      - tt
-     - ``signoff sim signoff/sram16x16.toml startup --corner tt``
 
-The energy misses the specification's 10 pJ, and the read cycle misses its
-goal. Both stand on the pending list (signoff/pending) with every other item
-not met or not built yet.
+The energy misses the specification's 10 pJ (drive 3.93, verify 3.77 and read
+3.28 pJ at tt), and the read cycle misses its goal. Both stand on the pending
+list (signoff/pending) with every other item not met or not built yet.
 
 5 Corners
 ---------

@@ -34,26 +34,39 @@ from -40 to 125 C with nothing to tune.
 
 ## Results
 
-The figures below come from ngspice runs of the whole macro on transistors,
-with every block from its schematic and estimated wire loads. No block is
-drawn yet, so none is extracted. Each figure names the command that made it.
+The figures below come from the whole sign-off, `signoff run
+signoff/sram16x16.toml` as `make test` runs it, on a clean clone of this
+tree (run of 2026-12-24, 41 minutes of simulation on six cores). Every block is
+simulated from its schematic with estimated wire loads. No block is drawn yet,
+so nothing is extracted. The worst figure over the row's corners is given.
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| function_typical | 512 bits | PATTERN_TT | tt | schematic | `signoff sim signoff/sram16x16.toml pattern --corner tt` |
-| read_latency | at most 40 ns | 7.15 ns | tt | schematic | `signoff sim signoff/sram16x16.toml access --corner tt` |
-| energy | at most 10 pJ | 11.0 pJ (missed) | tt | schematic | `signoff sim signoff/sram16x16.toml access --corner tt` |
-| read_cycle (goal) | at most 6 ns | 7.96 ns (missed) | tt | schematic | `signoff sim signoff/sram16x16.toml access --corner tt` |
-| write_margin | at least 100 ps | 8,829 ps | tt | schematic | `signoff sim signoff/sram16x16.toml column --corner tt --samples 0` |
-| startup | pass | pass | tt | schematic | `signoff sim signoff/sram16x16.toml startup --corner tt` |
-| standby (goal) | at most 200 nA | 31.6 nA | tt | schematic | `signoff sim signoff/sram16x16.toml startup --corner tt` |
-| read_snm | at least 50 mV | 239.7 mV at sf_hot, the least of five corners | all five | schematic | `signoff sim signoff/sram16x16.toml snm` |
-| logic_bench | 0 failures | 0 | none | RTL | `signoff sim signoff/sram16x16.toml logic_bench` |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| function_typical | 512 bits | 512 | tt | schematic |
+| pattern | 512 bits | 512 | all five corners | schematic |
+| startup | pass | pass | all five corners | schematic |
+| read_latency | at most 40 ns | 22.1 ns | slow_cold | schematic |
+| opposite_read | 16 bits | 16 | fast_hot, 1.35 and 1.95 V | schematic |
+| write_margin | at least 100 ps | 6,364 ps | fast_hot | schematic |
+| write_margin_mismatch | at least 100 ps | 6,290 ps | fast_hot, 40 samples | schematic |
+| read_snm | at least 50 mV | 239.7 mV | sf_hot, 40 samples | schematic |
+| energy | at most 10 pJ | 11.0 pJ (missed) | tt | schematic |
+| model_read_cycle | within 15% | not built | | |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL | Icarus |
+| logic setup, hold slack | at least 0 | 3.00 ns, 0.153 ns | slow and fast Liberty | OpenROAD |
+| logic_route | 0 violations | 0 | | OpenROAD |
+| read_cycle (goal) | at most 6 ns | 7.97 ns (missed) | tt | schematic |
+| standby (goal) | at most 200 nA | 40.8 nA | tt | schematic |
+| write_retry (own row) | pass | pass | tt, slow_cold, fast_hot | schematic |
+| read_hold (own row) | 16 bits | 16 | fast_hot, sf_hot | schematic |
+| drive_margin (own row) | at least 0 ps | 1,021 ps | fast_hot | schematic |
+| drive_margin_fs_cold (own row) | at least 0 ps | 2,612 ps | fs_cold, 40 samples | schematic |
+| write_margin_fs_cold (own row) | at least 100 ps | 17,907 ps | fs_cold, 40 samples | schematic |
 
-Every row at every corner is judged by `signoff run signoff/sram16x16.toml`
-in CI, and its report (build/signoff/sram16x16/report.json) holds the
-figures of that run. What is not met yet, or not built yet, is listed in
-signoff/pending with its reason. The datasheet is doc/datasheet.rst.
+The sign-off ends SIGNOFF OPEN: the energy row and the model row fail, and
+both are on the pending list (signoff/pending) with every other item not yet
+met or built. The datasheet is doc/datasheet.rst, and the CPU cost of the
+benches is in doc/cpu_budget.rst.
 
 ## Use
 
