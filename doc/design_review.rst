@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed by hand calculation before any circuit was drawn, and a
+The plan was reviewed by calculation, without simulation, before any circuit was drawn, and a
 second reading of the plan added four cases (C1 to C4). Each finding is listed
 below with its failing case, its severity, the fix taken, and the bench or run
 that covers it. A row whose cover is not built yet says so, and its item stands
@@ -33,8 +33,9 @@ in signoff/pending.
        handshake open, and the self-test's watchdog counts it.
      - column bench, drive_margin_ps at every corner and in 40 samples at
        fs_cold. retry bench (d15 changed as the first verify opens) at tt,
-       slow_cold and fast_hot. Planted fault wordline_held_low (row 3 never
-       opens) fails write_margin with a printed -10000 ps.
+       slow_cold and fast_hot. The planted fault wordline_held_low (row 3
+       never opens), simulated at tt on a patched copy, fails write_margin
+       with a printed -10000 ps. It is not yet in the sign-off's fault check.
    * - R2
      - A read acknowledged while the word line is still falling lets an
        address changed at ack pulse another row, and a return phase chosen
@@ -80,8 +81,9 @@ in signoff/pending.
        large negative margin), with the expected measures in may_fail.
      - column, access, opposite, pattern, retry, hold and startup benches
        print their figures from the end of the run whatever completed.
-       Planted fault match_rails_swapped (every verify mismatches) fails
-       write_margin with a printed figure, not a void run.
+       The planted fault match_rails_swapped (every verify mismatches),
+       simulated at tt on a patched copy, fails write_margin with a printed
+       figure, not a void run. It is not yet in the sign-off's fault check.
    * - C1
      - After a read the bitlines float while req stays high, leak, and can
        raise the second rail and overwrite q.
