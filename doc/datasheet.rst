@@ -73,7 +73,7 @@ and released with req low.
 -----------------
 
 The figures below are the worst over each row's corners in the whole sign-off
-(``make test`` on a clean clone of this tree, 2026-12-24). Every block was
+(``make test`` on a clean clone of commit dce4ca8, 2026-12-24). Every block was
 simulated from its schematic with estimated wire loads.
 
 .. list-table::

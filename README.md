@@ -35,9 +35,11 @@ from -40 to 125 C with nothing to tune.
 ## Results
 
 The figures below come from the whole sign-off, `signoff run
-signoff/sram16x16.toml` as `make test` runs it, on a clean clone of this
-tree (run of 2026-12-24, 41 minutes of simulation on six cores). Every block is
-simulated from its schematic with estimated wire loads. No block is drawn yet,
+signoff/sram16x16.toml` as `make test` runs it, on a clean clone of commit
+dce4ca8 (run of 2026-12-24, 41 minutes of simulation on six cores). Since then
+no circuit has changed, only the order of the benches, the retry bench's saved
+traces and the documents. Every block is simulated from its schematic with
+estimated wire loads. No block is drawn yet,
 so nothing is extracted. The worst figure over the row's corners is given.
 
 | Row | Limit | Worst | Where | Source |
