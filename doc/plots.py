@@ -25,7 +25,11 @@ def columns(path, count):
     """Returns the scale and count traces of a wrdata file, one scale or one a trace."""
     with open(path) as stream:
         first = stream.readline().split()
-    header = 1 if first and not first[0].lstrip("+-").replace(".", "", 1).replace("e", "", 1).replace("-", "").isdigit() else 0
+    try:
+        float(first[0])
+        header = 0
+    except (IndexError, ValueError):
+        header = 1
     data = np.loadtxt(path, skiprows=header)
     if data.ndim == 2 and data.shape[1] == count + 1:
         return data[:, 0], [data[:, k + 1] for k in range(count)]
