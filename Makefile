@@ -6,16 +6,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := bitcell precharge write_driver detector celement celement3 celement4
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL      := rtl/sram_bist.sv
-BENCHES  := pattern access startup retry
+BENCHES  := pattern access startup retry opposite
 COSIM    := $(BENCHES:%=build/rtl/%_cosim.vvp)
 CONFIG   := signoff/sram16x16.toml
 
 # Each whole-macro ngspice run holds about 3 GB, so at most six run at once.
 JOBS     := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all netlists rtl schematics logic-bench logic-flow typical plots test clean
+.PHONY: all netlists rtl layout schematics logic-bench logic-flow typical pattern energy-split crossings snm300 plots test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,18 @@ $(NETLISTS) &: $(LEAVES:%=xschem/%.sch)
 	    --tcl 'set top_is_subckt 1; set undo_type memory' xschem/$$cell.sch || exit 1; \
 	  test -s build/xschem/$$cell.spice || exit 1; \
 	done
+
+# Column layout
+# Painted by its script in Magic, which quits at the end of its input.
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > build/layout/column.log
+	test -s $@
 
 # Cosimulated logic
 # Each bench's Icarus part, run by ngspice's d_cosim.
@@ -50,6 +62,10 @@ build/rtl/retry_cosim.vvp: benches/retry_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+build/rtl/opposite_cosim.vvp: benches/opposite_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
 # Logic bench
 # sram_bist around a behavioural macro in Icarus, printing its failures and
 # the outputs left unknown after reset.
@@ -67,13 +83,28 @@ logic-flow:
 	flow/logic_flow.sh
 
 # Typical corner
-# The macro's main benches at 1.8 V, tt, 27 C, with their figures.
+# The access bench's first two accesses at 1.8 V, tt, 27 C: a flipping write
+# and its read, about 3 CPU minutes. Its figures are printed as a table, met
+# or not; `make test` judges them against the limits.
+TYPICAL  := build/typical
+
 typical: all
-	signoff sim $(CONFIG) pattern --corner tt
-	signoff sim $(CONFIG) access --corner tt
+	rm -rf $(TYPICAL)
+	signoff sim benches/typical.toml typical --corner tt --out $(TYPICAL)
+	@echo
+	@awk '$$2 == "=" && $$1 ~ /_(ns|pj)$$/ { printf "%-18s %9.3f\n", $$1, $$3; n++ } \
+	  END { exit n < 6 }' $(TYPICAL)/spec/typical/tt/run.log
+
+# Pattern bench
+# The whole macro under its self-test at one corner, 20 to 30 CPU minutes.
+CORNER   := tt
+
+pattern: all
+	signoff sim $(CONFIG) pattern --corner $(CORNER) --out build/pattern/$(CORNER)
 
 # Plots
-# The datasheet's plots, from an snm run at sf_hot and a retry run at tt.
+# The datasheet's plots, from an snm run at sf_hot and a retry run at tt,
+# and the column layout drawn from its GDS.
 SNM_RUN   := build/plots/snm/spec/snm/sf_hot_temp_125_vdd_1.35_sample_1
 RETRY_RUN := build/plots/retry/spec/retry/tt
 
@@ -81,13 +112,47 @@ plots: all
 	signoff sim $(CONFIG) snm --corner sf_hot --out build/plots/snm
 	signoff sim $(CONFIG) retry --corner tt --out build/plots/retry
 	python3 doc/plots.py $(SNM_RUN) $(RETRY_RUN)
+	python3 doc/layout_png.py build/layout/column.gds doc
+
+# Energy split
+# The access bench at tt, then the same two accesses with every block of the
+# macro on its own supply, printed as the energy split and the edge chain.
+SPLIT := build/split
+
+energy-split: all
+	rm -rf $(SPLIT)
+	signoff sim $(CONFIG) access --corner tt --out $(SPLIT)/access
+	python3 benches/energy_split.py $(SPLIT)/access/spec/access/tt $(SPLIT)/access/spec/access/tt $(SPLIT)/deck
+	cd $(SPLIT)/deck && ngspice -b run.sp > run.log
+	python3 benches/energy_tables.py $(SPLIT)/deck/run.log
+
+# Crossings
+# The blocks' shortest benches, with their mismatch samples, at the crossings
+# of the specification's ranges that CI does not run. Every bench runs even
+# when one misses a row, and doc/crossings.rst records the results.
+CROSSINGS := ff_low_hot,ff_high_cold,ss_rc_low,ff_rc_high
+
+crossings: all
+	rm -rf build/crossings
+	-signoff sim benches/crossings.toml snm column -j $(JOBS) --corner $(CROSSINGS) --out build/crossings/cells
+	-signoff sim benches/crossings.toml access opposite -j $(JOBS) --corner $(CROSSINGS) --out build/crossings/macro
+	cat build/crossings/cells/spec/table.md build/crossings/macro/spec/table.md
+
+# Read SNM, 300 samples
+# The mismatch run behind the review's read-stability figure at sf_hot.
+snm300: all
+	signoff sim $(CONFIG) snm --corner sf_hot --samples 300 -j $(JOBS) --out build/snm300
 
 # Tests
-# Unit tests, then the whole sign-off, then the list of what is still open.
+# Unit tests, then both sign-offs whole, then the list of what is still open.
+COLUMN   := signoff/column.toml
+
 test: all
 	python3 -m pytest -q tests
-	signoff run -j $(JOBS) $(CONFIG); status=$$?; \
-	  echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run -j $(JOBS) $(COLUMN); column=$$?; \
+	  signoff run -j $(JOBS) $(CONFIG); macro=$$?; \
+	  echo; echo "signoff/pending:"; cat signoff/pending; \
+	  [ $$column -eq 0 ] && [ $$macro -eq 0 ]
 
 schematics:
 	python3 xschem/draw.py

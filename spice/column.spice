@@ -35,30 +35,4 @@ xpre bl blb pc_n vdd precharge
 xwd  bl blb d wen vdd vss write_driver
 xdet bl blb d verify done mt mf q vdd vss detector
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* About 45 um of metal 1 a bitline (14 fF) with the cells' junctions brings
-* each to about 20 fF. Each word-line segment is one cell pitch of poly and
-* metal 1 (1.2 fF). These go when the column is drawn.
-
-cbl  bl  vss 14f
-cblb blb vss 14f
-cw0  wl0  vss 1.2f
-cw1  wl1  vss 1.2f
-cw2  wl2  vss 1.2f
-cw3  wl3  vss 1.2f
-cw4  wl4  vss 1.2f
-cw5  wl5  vss 1.2f
-cw6  wl6  vss 1.2f
-cw7  wl7  vss 1.2f
-cw8  wl8  vss 1.2f
-cw9  wl9  vss 1.2f
-cw10 wl10 vss 1.2f
-cw11 wl11 vss 1.2f
-cw12 wl12 vss 1.2f
-cw13 wl13 vss 1.2f
-cw14 wl14 vss 1.2f
-cw15 wl15 vss 1.2f
-
 .ends

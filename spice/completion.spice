@@ -11,22 +11,24 @@
 * Done tree
 * ------------------------------------------------------------------------------
 * Rises when every column has a rail up, falls when every column is neutral.
+* The tree's C-elements have no reset, because reset turns the precharge on
+* and so holds every column neutral.
 
-xd0 done0  done1  done2  done3  reset dg0 vdd vss celement4
-xd1 done4  done5  done6  done7  reset dg1 vdd vss celement4
-xd2 done8  done9  done10 done11 reset dg2 vdd vss celement4
-xd3 done12 done13 done14 done15 reset dg3 vdd vss celement4
-xd4 dg0 dg1 dg2 dg3 reset done vdd vss celement4
+xd0 done0  done1  done2  done3  dg0 vdd vss celement4
+xd1 done4  done5  done6  done7  dg1 vdd vss celement4
+xd2 done8  done9  done10 done11 dg2 vdd vss celement4
+xd3 done12 done13 done14 done15 dg3 vdd vss celement4
+xd4 dg0 dg1 dg2 dg3 done vdd vss celement4
 
 * ------------------------------------------------------------------------------
 * Match tree
 * ------------------------------------------------------------------------------
 
-xm0 mt0  mt1  mt2  mt3  reset mg0 vdd vss celement4
-xm1 mt4  mt5  mt6  mt7  reset mg1 vdd vss celement4
-xm2 mt8  mt9  mt10 mt11 reset mg2 vdd vss celement4
-xm3 mt12 mt13 mt14 mt15 reset mg3 vdd vss celement4
-xm4 mg0 mg1 mg2 mg3 reset match vdd vss celement4
+xm0 mt0  mt1  mt2  mt3  mg0 vdd vss celement4
+xm1 mt4  mt5  mt6  mt7  mg1 vdd vss celement4
+xm2 mt8  mt9  mt10 mt11 mg2 vdd vss celement4
+xm3 mt12 mt13 mt14 mt15 mg3 vdd vss celement4
+xm4 mg0 mg1 mg2 mg3 match vdd vss celement4
 
 * ------------------------------------------------------------------------------
 * Mismatch

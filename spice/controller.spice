@@ -6,48 +6,41 @@
 + vdd vss
 
 * ------------------------------------------------------------------------------
-* Input buffers
+* Operation select
 * ------------------------------------------------------------------------------
-* req reaches the operation select through four stages, so the operation
-* latch and the predecoders settle first.
+* Each select sets from req and we and then holds itself until req falls, so
+* we may change at ack and no latch has to reopen after ack falls. we reaches
+* the select gates through at most one inverter and req through two, which is
+* the margin behind a setup of 0 ns at the pins.
 
 xrs reset rst vdd vss buf wn=0.84 wp=1.26
 xq1 req rq1 vdd vss inv
-xq2 rq1 rq2 vdd vss inv
-xq3 rq2 rq3 vdd vss inv
-xq4 rq3 rq4 vdd vss inv
-xq5 rq4 req_n vdd vss inv
+xq2 rq1 rq2 vdd vss inv wn=0.84 wp=0.84
+xwn we we_n vdd vss inv wn=0.42 wp=0.84
 
-* ------------------------------------------------------------------------------
-* Operation latch
-* ------------------------------------------------------------------------------
-* Transparent only while req and ack are both low, so we may change at ack.
-
-xle rq2 acki open vdd vss nor2
-xl1 we open ls vdd vss nand2
-xl2 ls open lr vdd vss nand2
-xl3 ls wrb wr vdd vss nand2
-xl4 lr wr wrb vdd vss nand2
-
-xsr req_n wr  rdsel vdd vss nor2
-xsw req_n wrb wrsel vdd vss nor2
+xsr rq2 rdsel we_n wrsel_n rdsel_n vdd vss select
+xsw rq2 wrsel we rdsel_n wrsel_n vdd vss select
+xir rdsel_n rdsel vdd vss inv
+xiw wrsel_n wrsel vdd vss inv
 
 * ------------------------------------------------------------------------------
 * Read sequencer
 * ------------------------------------------------------------------------------
+* xr sees done and row directly, one C-element from the tree to the word-line
+* close. The read acknowledges once the row has closed, with q latched. The
+* precharge and the fall of done are left to the return phase, which xr
+* waits for.
 
-xcr rdsel ra rst xr vdd vss celement
-xir rdsel rdsel_n vdd vss inv
+xcr rdsel done row rst xr vdd vss celement3
 xix xr xr_n vdd vss inv
 xgr rdsel_n xr rr vdd vss nor2
-xar xr_n ra ackr vdd vss nor2
+xar xr_n row ackr vdd vss nor2
 
 * ------------------------------------------------------------------------------
 * Write sequencer: drive, then verify
 * ------------------------------------------------------------------------------
 
 xc1 wrsel da rst x1 vdd vss celement
-xiw wrsel wrsel_n vdd vss inv
 xi1 x1 x1_n vdd vss inv
 xgd wrsel_n x1 rd vdd vss nor2
 xa1 x1_n da drv_ok vdd vss nor2
@@ -61,9 +54,10 @@ xaw x2_n vla ackw vdd vss nor2
 * ------------------------------------------------------------------------------
 * Verify loop
 * ------------------------------------------------------------------------------
-* A match ends the loop. A mismatch runs a long drive, whose word line stays
-* open until the match rails and their tree have also answered, then
-* verifies again. A cell that never takes the value leaves ack low.
+* A match ends the loop. A mismatch runs a long drive and then verifies again.
+* The long drive enables the match rails only after done, so its word line
+* stays open for the done round trip and then for a second one through the
+* match gates and tree. A cell that never takes the value leaves ack low.
 
 xcz vlr vat rst z vdd vss celement
 xiz z z_n vdd vss inv
@@ -74,31 +68,43 @@ xnb z y rdl dla busy_n vdd vss nor4
 xgv2 vlr busy_n rv vdd vss and2
 xgl y_n vaf rdl vdd vss nor2
 xvl z_n vat vla vdd vss nor2
+xlv rdl araw lv vdd vss and2
 
 * ------------------------------------------------------------------------------
 * Array cycle
 * ------------------------------------------------------------------------------
-* Precharge turns off on r and back on only after the row has closed. The
-* word line, driver and match enables are all gated by the buffered pc_n, so
-* precharge is off before any of them rises.
+* Precharge is off while r or the row is high, so it turns back on as soon as
+* the row has closed. The word line, driver and match enables are all gated
+* by pc_n itself, so precharge is off before any of them rises.
+*
+* wen and verify each carry about 200 fF, so their drivers are sized to be
+* up before the two decoder gates have opened the word line. A slow wen let
+* the cell being written pull down its high bitline first, and every
+* detector then fired both rails.
+*
+* A read or a verify closes its word line straight from xr, vat or vaf
+* through open, two gates ahead of r. open rises one gate after the last of
+* them falls, and the next word line is at least four gates behind, so it
+* only ever shortens a word line that has done its work.
 
-xor rr rd rv rdl r vdd vss or4
+xo1 rr rd rrd_n vdd vss nor2
+xo2 rv rdl rvl_n vdd vss nor2
+xor rrd_n rvl_n r vdd vss nand2 wn=0.84 wp=0.84
 xow rd rdl rw vdd vss or2
-xov rv rdl rvf vdd vss or2
-xop r row rhold vdd vss or2
-xcp r rhold rst pcc vdd vss celement
-xbp pcc pc_n vdd vss buf wn=1.68 wp=3.36
+xov rv lv rvf vdd vss or2
+xop r row pc_on vdd vss nor2 wn=0.84 wp=1.68
+xbp pc_on pc_n vdd vss inv wn=1.68 wp=3.36
 
-xwl r pc_n wl_en vdd vss and2 wn=0.84 wp=1.26
-xwe rw pc_n wen vdd vss and2 wn=0.84 wp=1.68
-xvf rvf pc_n verify vdd vss and2 wn=0.84 wp=1.68
+xkl xr vat vaf open vdd vss nor3
+xwl pc_n r open wl_en vdd vss and3 wn=1.26 wp=2.52
+xwe rw pc_n wen vdd vss and2 wn=2.52 wp=5.04 wn1=1.26 wp1=1.26
+xvf rvf pc_n verify vdd vss and2 wn=2.52 wp=5.04 wn1=1.26 wp1=1.26
 
 * ------------------------------------------------------------------------------
 * Array acknowledges
 * ------------------------------------------------------------------------------
 
 xca done row rst araw vdd vss celement
-xcra rr araw rst ra vdd vss celement
 xcda rd araw rst da vdd vss celement
 xcvt rv araw match rst vat vdd vss celement3
 xcvf rv araw mismatch rst vaf vdd vss celement3
@@ -108,7 +114,7 @@ xcdl rdl araw match rst dla vdd vss celement3
 * Acknowledge
 * ------------------------------------------------------------------------------
 
-xak ackr ackw acki vdd vss or2
-xab acki ack vdd vss buf
+xak ackr ackw ack_n vdd vss nor2
+xab ack_n ack vdd vss inv wn=0.84 wp=1.26
 
 .ends

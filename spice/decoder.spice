@@ -32,23 +32,24 @@ xp13 an3 an2 p1_3 vdd vss nor2
 * ------------------------------------------------------------------------------
 * Row gates
 * ------------------------------------------------------------------------------
+* wl_en arrives last, so it takes the input next to the output.
 
-xn0  p0_0 p1_0 wl_en wn0  vdd vss nand3
-xn1  p0_1 p1_0 wl_en wn1  vdd vss nand3
-xn2  p0_2 p1_0 wl_en wn2  vdd vss nand3
-xn3  p0_3 p1_0 wl_en wn3  vdd vss nand3
-xn4  p0_0 p1_1 wl_en wn4  vdd vss nand3
-xn5  p0_1 p1_1 wl_en wn5  vdd vss nand3
-xn6  p0_2 p1_1 wl_en wn6  vdd vss nand3
-xn7  p0_3 p1_1 wl_en wn7  vdd vss nand3
-xn8  p0_0 p1_2 wl_en wn8  vdd vss nand3
-xn9  p0_1 p1_2 wl_en wn9  vdd vss nand3
-xn10 p0_2 p1_2 wl_en wn10 vdd vss nand3
-xn11 p0_3 p1_2 wl_en wn11 vdd vss nand3
-xn12 p0_0 p1_3 wl_en wn12 vdd vss nand3
-xn13 p0_1 p1_3 wl_en wn13 vdd vss nand3
-xn14 p0_2 p1_3 wl_en wn14 vdd vss nand3
-xn15 p0_3 p1_3 wl_en wn15 vdd vss nand3
+xn0  wl_en p0_0 p1_0 wn0  vdd vss nand3 wn=0.84 wp=0.84
+xn1  wl_en p0_1 p1_0 wn1  vdd vss nand3 wn=0.84 wp=0.84
+xn2  wl_en p0_2 p1_0 wn2  vdd vss nand3 wn=0.84 wp=0.84
+xn3  wl_en p0_3 p1_0 wn3  vdd vss nand3 wn=0.84 wp=0.84
+xn4  wl_en p0_0 p1_1 wn4  vdd vss nand3 wn=0.84 wp=0.84
+xn5  wl_en p0_1 p1_1 wn5  vdd vss nand3 wn=0.84 wp=0.84
+xn6  wl_en p0_2 p1_1 wn6  vdd vss nand3 wn=0.84 wp=0.84
+xn7  wl_en p0_3 p1_1 wn7  vdd vss nand3 wn=0.84 wp=0.84
+xn8  wl_en p0_0 p1_2 wn8  vdd vss nand3 wn=0.84 wp=0.84
+xn9  wl_en p0_1 p1_2 wn9  vdd vss nand3 wn=0.84 wp=0.84
+xn10 wl_en p0_2 p1_2 wn10 vdd vss nand3 wn=0.84 wp=0.84
+xn11 wl_en p0_3 p1_2 wn11 vdd vss nand3 wn=0.84 wp=0.84
+xn12 wl_en p0_0 p1_3 wn12 vdd vss nand3 wn=0.84 wp=0.84
+xn13 wl_en p0_1 p1_3 wn13 vdd vss nand3 wn=0.84 wp=0.84
+xn14 wl_en p0_2 p1_3 wn14 vdd vss nand3 wn=0.84 wp=0.84
+xn15 wl_en p0_3 p1_3 wn15 vdd vss nand3 wn=0.84 wp=0.84
 
 * ------------------------------------------------------------------------------
 * Word-line drivers

@@ -74,12 +74,12 @@ C {lab_pin.sym} 600 440 0 0 {name=l38 lab=b}
 C {lab_pin.sym} 640 470 0 1 {name=l39 lab=nr}
 C {lab_pin.sym} 640 440 0 1 {name=l40 lab=vss}
 T {keeper, least width} 710 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 440 0 0 {name=MNR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 440 0 0 {name=MNR L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 410 0 1 {name=l41 lab=nr}
 C {lab_pin.sym} 1120 440 0 0 {name=l42 lab=rn}
 C {lab_pin.sym} 1160 470 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1160 440 0 1 {name=l44 lab=vss}
-T {opens the pull-down in reset} 1230 470 0 0 0.2 0.2 {}
+T {shared by stack and keeper, twice least width} 1230 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 440 0 0 {name=MPR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 410 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1640 440 0 0 {name=l46 lab=rn}

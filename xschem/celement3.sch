@@ -99,12 +99,12 @@ C {lab_pin.sym} 600 640 0 0 {name=l54 lab=c}
 C {lab_pin.sym} 640 670 0 1 {name=l55 lab=nr}
 C {lab_pin.sym} 640 640 0 1 {name=l56 lab=vss}
 T {keeper, least width} 710 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 640 0 0 {name=MNR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 640 0 0 {name=MNR L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 610 0 1 {name=l57 lab=nr}
 C {lab_pin.sym} 1120 640 0 0 {name=l58 lab=rn}
 C {lab_pin.sym} 1160 670 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1160 640 0 1 {name=l60 lab=vss}
-T {opens the pull-down in reset} 1230 670 0 0 0.2 0.2 {}
+T {shared by stack and keeper, twice least width} 1230 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 640 0 0 {name=MPR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 610 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1640 640 0 0 {name=l62 lab=rn}

@@ -5,65 +5,64 @@ V {}
 S {}
 E {}
 T {============================================================
-celement4.sch   Muller C-element of 4 inputs with reset
+celement4.sch   Muller C-element of 4 inputs, no reset
 ============================================================
 Typed out by draw.py from its table; edit the table.} 0 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=a}
 C {ipin.sym} -200 30 0 0 {name=p2 lab=b}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=c}
 C {ipin.sym} -200 90 0 0 {name=p4 lab=d}
-C {ipin.sym} -200 120 0 0 {name=p5 lab=reset}
-C {opin.sym} -100 150 0 0 {name=p6 lab=y}
-C {iopin.sym} -200 180 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 210 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 40 0 0 {name=MPSA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {opin.sym} -100 120 0 0 {name=p5 lab=y}
+C {iopin.sym} -200 150 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -200 180 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 40 0 0 {name=MPSA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 40 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 120 70 0 1 {name=l3 lab=ps1}
 C {lab_pin.sym} 120 40 0 1 {name=l4 lab=vdd}
-T {series stack, least width} 190 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MNSA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {series stack, wide for the tree's delay} 190 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MNSA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 10 0 1 {name=l5 lab=yn}
 C {lab_pin.sym} 600 40 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 640 70 0 1 {name=l7 lab=ns1}
 C {lab_pin.sym} 640 40 0 1 {name=l8 lab=vss}
-T {series stack, least width} 710 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 40 0 0 {name=MPSB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series stack, wide for the tree's delay} 710 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 40 0 0 {name=MPSB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 10 0 1 {name=l9 lab=ps1}
 C {lab_pin.sym} 1120 40 0 0 {name=l10 lab=b}
 C {lab_pin.sym} 1160 70 0 1 {name=l11 lab=ps2}
 C {lab_pin.sym} 1160 40 0 1 {name=l12 lab=vdd}
-T {series stack, least width} 1230 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 40 0 0 {name=MNSB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {series stack, wide for the tree's delay} 1230 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 40 0 0 {name=MNSB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 10 0 1 {name=l13 lab=ns1}
 C {lab_pin.sym} 1640 40 0 0 {name=l14 lab=b}
 C {lab_pin.sym} 1680 70 0 1 {name=l15 lab=ns2}
 C {lab_pin.sym} 1680 40 0 1 {name=l16 lab=vss}
-T {series stack, least width} 1750 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 240 0 0 {name=MPSC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series stack, wide for the tree's delay} 1750 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 240 0 0 {name=MPSC L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 210 0 1 {name=l17 lab=ps2}
 C {lab_pin.sym} 80 240 0 0 {name=l18 lab=c}
 C {lab_pin.sym} 120 270 0 1 {name=l19 lab=ps3}
 C {lab_pin.sym} 120 240 0 1 {name=l20 lab=vdd}
-T {series stack, least width} 190 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 240 0 0 {name=MNSC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {series stack, wide for the tree's delay} 190 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 240 0 0 {name=MNSC L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 210 0 1 {name=l21 lab=ns2}
 C {lab_pin.sym} 600 240 0 0 {name=l22 lab=c}
 C {lab_pin.sym} 640 270 0 1 {name=l23 lab=ns3}
 C {lab_pin.sym} 640 240 0 1 {name=l24 lab=vss}
-T {series stack, least width} 710 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 240 0 0 {name=MPSD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series stack, wide for the tree's delay} 710 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 240 0 0 {name=MPSD L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 210 0 1 {name=l25 lab=ps3}
 C {lab_pin.sym} 1120 240 0 0 {name=l26 lab=d}
 C {lab_pin.sym} 1160 270 0 1 {name=l27 lab=yn}
 C {lab_pin.sym} 1160 240 0 1 {name=l28 lab=vdd}
-T {series stack, least width} 1230 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 240 0 0 {name=MNSD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {series stack, wide for the tree's delay} 1230 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 240 0 0 {name=MNSD L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 210 0 1 {name=l29 lab=ns3}
 C {lab_pin.sym} 1640 240 0 0 {name=l30 lab=d}
-C {lab_pin.sym} 1680 270 0 1 {name=l31 lab=nr}
+C {lab_pin.sym} 1680 270 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1680 240 0 1 {name=l32 lab=vss}
-T {series stack, least width} 1750 270 0 0 0.2 0.2 {}
+T {series stack, wide for the tree's delay} 1750 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 440 0 0 {name=MPKY L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 410 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 80 440 0 0 {name=l34 lab=y}
@@ -85,7 +84,7 @@ T {keeper, least width} 1230 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 440 0 0 {name=MNKA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 410 0 1 {name=l45 lab=nk}
 C {lab_pin.sym} 1640 440 0 0 {name=l46 lab=a}
-C {lab_pin.sym} 1680 470 0 1 {name=l47 lab=nr}
+C {lab_pin.sym} 1680 470 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1680 440 0 1 {name=l48 lab=vss}
 T {keeper, least width} 1750 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 640 0 0 {name=MPKB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -97,7 +96,7 @@ T {keeper, least width} 190 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 640 0 0 {name=MNKB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 610 0 1 {name=l53 lab=nk}
 C {lab_pin.sym} 600 640 0 0 {name=l54 lab=b}
-C {lab_pin.sym} 640 670 0 1 {name=l55 lab=nr}
+C {lab_pin.sym} 640 670 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 640 640 0 1 {name=l56 lab=vss}
 T {keeper, least width} 710 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 640 0 0 {name=MPKC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -109,7 +108,7 @@ T {keeper, least width} 1230 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 640 0 0 {name=MNKC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 610 0 1 {name=l61 lab=nk}
 C {lab_pin.sym} 1640 640 0 0 {name=l62 lab=c}
-C {lab_pin.sym} 1680 670 0 1 {name=l63 lab=nr}
+C {lab_pin.sym} 1680 670 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1680 640 0 1 {name=l64 lab=vss}
 T {keeper, least width} 1750 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 840 0 0 {name=MPKD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -121,42 +120,18 @@ T {keeper, least width} 190 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 840 0 0 {name=MNKD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 810 0 1 {name=l69 lab=nk}
 C {lab_pin.sym} 600 840 0 0 {name=l70 lab=d}
-C {lab_pin.sym} 640 870 0 1 {name=l71 lab=nr}
+C {lab_pin.sym} 640 870 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 640 840 0 1 {name=l72 lab=vss}
 T {keeper, least width} 710 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 840 0 0 {name=MNR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 810 0 1 {name=l73 lab=nr}
-C {lab_pin.sym} 1120 840 0 0 {name=l74 lab=rn}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 840 0 0 {name=MNy L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 810 0 1 {name=l73 lab=y}
+C {lab_pin.sym} 1120 840 0 0 {name=l74 lab=yn}
 C {lab_pin.sym} 1160 870 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1160 840 0 1 {name=l76 lab=vss}
-T {opens the pull-down in reset} 1230 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 840 0 0 {name=MPR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output, least width} 1230 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 840 0 0 {name=MPy L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 810 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 1640 840 0 0 {name=l78 lab=rn}
-C {lab_pin.sym} 1680 870 0 1 {name=l79 lab=yn}
+C {lab_pin.sym} 1640 840 0 0 {name=l78 lab=yn}
+C {lab_pin.sym} 1680 870 0 1 {name=l79 lab=y}
 C {lab_pin.sym} 1680 840 0 1 {name=l80 lab=vdd}
-T {forces y low in reset} 1750 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1040 0 0 {name=MNrn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1010 0 1 {name=l81 lab=rn}
-C {lab_pin.sym} 80 1040 0 0 {name=l82 lab=reset}
-C {lab_pin.sym} 120 1070 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 120 1040 0 1 {name=l84 lab=vss}
-T {local reset inverse} 190 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1040 0 0 {name=MPrn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 600 1040 0 0 {name=l86 lab=reset}
-C {lab_pin.sym} 640 1070 0 1 {name=l87 lab=rn}
-C {lab_pin.sym} 640 1040 0 1 {name=l88 lab=vdd}
-T {local reset inverse} 710 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1040 0 0 {name=MNy L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1010 0 1 {name=l89 lab=y}
-C {lab_pin.sym} 1120 1040 0 0 {name=l90 lab=yn}
-C {lab_pin.sym} 1160 1070 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1160 1040 0 1 {name=l92 lab=vss}
-T {output, least width} 1230 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1040 0 0 {name=MPy L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 1010 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1640 1040 0 0 {name=l94 lab=yn}
-C {lab_pin.sym} 1680 1070 0 1 {name=l95 lab=y}
-C {lab_pin.sym} 1680 1040 0 1 {name=l96 lab=vdd}
-T {output, least width} 1750 1070 0 0 0.2 0.2 {}
+T {output, least width} 1750 870 0 0 0.2 0.2 {}

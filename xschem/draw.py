@@ -115,33 +115,43 @@ CELLS["detector"] = dict(
 )
 
 
-def celement(inputs):
-    """Static C-element with reset to 0: a series stack and a keeper branch on each side."""
+def celement(inputs, reset=True, stack=0.42):
+    """Static C-element: a series stack and a keeper branch on each side, with or without reset to 0."""
     names = "abcd"[:inputs]
+    note = "series stack, least width" if stack == 0.42 else "series stack, wide for the tree's delay"
+    foot = "nr" if reset else "vss"
     up = ["vdd", *(f"ps{n}" for n in range(1, inputs)), "yn"]
-    down = ["yn", *(f"ns{n}" for n in range(1, inputs)), "nr"]
+    down = ["yn", *(f"ns{n}" for n in range(1, inputs)), foot]
     devices = []
     for n, name in enumerate(names):
-        devices.append((f"MPS{name.upper()}", "p", up[n + 1], name, up[n], "vdd", 0.42, 0.15, "series stack, least width"))
-        devices.append((f"MNS{name.upper()}", "n", down[n], name, down[n + 1], "vss", 0.42, 0.15, "series stack, least width"))
+        devices.append((f"MPS{name.upper()}", "p", up[n + 1], name, up[n], "vdd", stack, 0.15, note))
+        devices.append((f"MNS{name.upper()}", "n", down[n], name, down[n + 1], "vss", stack, 0.15, note))
     devices.append(("MPKY", "p", "pk", "y", "vdd", "vdd", 0.42, 0.15, "keeper, least width"))
     devices.append(("MNKY", "n", "yn", "y", "nk", "vss", 0.42, 0.15, "keeper, least width"))
     for name in names:
         devices.append((f"MPK{name.upper()}", "p", "yn", name, "pk", "vdd", 0.42, 0.15, "keeper, least width"))
-        devices.append((f"MNK{name.upper()}", "n", "nk", name, "nr", "vss", 0.42, 0.15, "keeper, least width"))
-    devices += [
-        ("MNR", "n", "nr", "rn", "vss", "vss", 0.42, 0.15, "opens the pull-down in reset"),
-        ("MPR", "p", "yn", "rn", "vdd", "vdd", 0.42, 0.15, "forces y low in reset"),
-        *inverter("rn", "reset", "local reset inverse"),
-        *inverter("y", "yn", "output, least width"),
-    ]
-    pins = [(name, "in") for name in names] + [("reset", "in"), ("y", "out"), ("vdd", "io"), ("vss", "io")]
-    return dict(about=f"Muller C-element of {inputs} inputs with reset", pins=pins, devices=devices)
+        devices.append((f"MNK{name.upper()}", "n", "nk", name, foot, "vss", 0.42, 0.15, "keeper, least width"))
+    if reset:
+        devices += [
+            ("MNR", "n", "nr", "rn", "vss", "vss", 0.84, 0.15, "shared by stack and keeper, twice least width"),
+            ("MPR", "p", "yn", "rn", "vdd", "vdd", 0.42, 0.15, "forces y low in reset"),
+            *inverter("rn", "reset", "local reset inverse"),
+        ]
+    devices += inverter("y", "yn", "output, least width")
+    pins = ([(name, "in") for name in names] + [("reset", "in")] * reset
+            + [("y", "out"), ("vdd", "io"), ("vss", "io")])
+    about = f"Muller C-element of {inputs} inputs" + (" with reset" if reset else ", no reset")
+    return dict(about=about, pins=pins, devices=devices)
 
 
 CELLS["celement"] = celement(2)
 CELLS["celement3"] = celement(3)
-CELLS["celement4"] = celement(4)
+# The completion trees need no reset: reset holds the precharge on, so every
+# input of a tree is low and each output follows them low. Their four-high
+# stacks are twice least width, because at least width the two levels took
+# 0.58 ns to rise and 1 ns to fall at tt, the largest share of the read
+# after the detector.
+CELLS["celement4"] = celement(4, reset=False, stack=0.84)
 
 # ------------------------------------------------------------------------------
 # Schematic text
