@@ -13,9 +13,12 @@
 * the select gates through at most one inverter and req through two, which is
 * the margin behind a setup of 0 ns at the pins.
 
+* rst reaches every C-element of the controller
 xrs reset rst vdd vss buf wn=0.84 wp=1.26
 xq1 req rq1 vdd vss inv
+* rq2 drives both select gates
 xq2 rq1 rq2 vdd vss inv wn=0.84 wp=0.84
+* pfet doubled, so we_n rises as fast as it falls
 xwn we we_n vdd vss inv wn=0.42 wp=0.84
 
 xsr rq2 rdsel we_n wrsel_n rdsel_n vdd vss select
@@ -89,14 +92,18 @@ xlv rdl araw lv vdd vss and2
 
 xo1 rr rd rrd_n vdd vss nor2
 xo2 rv rdl rvl_n vdd vss nor2
+* r drives the word-line, precharge and enable gates
 xor rrd_n rvl_n r vdd vss nand2 wn=0.84 wp=0.84
 xow rd rdl rw vdd vss or2
 xov rv lv rvf vdd vss or2
+* pc_n drives the 48 precharge pfets of the 16 columns
 xop r row pc_on vdd vss nor2 wn=0.84 wp=1.68
 xbp pc_on pc_n vdd vss inv wn=1.68 wp=3.36
 
 xkl xr vat vaf open vdd vss nor3
+* wl_en drives the 16 row gates of the decoder
 xwl pc_n r open wl_en vdd vss and3 wn=1.26 wp=2.52
+* wen and verify, about 200 fF each
 xwe rw pc_n wen vdd vss and2 wn=2.52 wp=5.04 wn1=1.26 wp1=1.26
 xvf rvf pc_n verify vdd vss and2 wn=2.52 wp=5.04 wn1=1.26 wp1=1.26
 
@@ -115,6 +122,7 @@ xcdl rdl araw match rst dla vdd vss celement3
 * ------------------------------------------------------------------------------
 
 xak ackr ackw ack_n vdd vss nor2
+* ack leaves the macro
 xab ack_n ack vdd vss inv wn=0.84 wp=1.26
 
 .ends
