@@ -13,7 +13,7 @@ CONFIG   := signoff/sram16x16.toml
 # Each whole-macro ngspice run holds about 3 GB, so at most six run at once.
 JOBS     := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all netlists rtl layout schematics logic-bench logic-flow typical pattern energy-split crossings snm300 plots test clean
+.PHONY: all netlists rtl layout schematics logic-bench logic-flow typical pattern sag energy-split crossings snm300 plots test clean
 
 all: netlists rtl layout
 
@@ -103,15 +103,21 @@ pattern: all
 	signoff sim $(CONFIG) pattern --corner $(CORNER) --out build/pattern/$(CORNER)
 
 # Plots
-# The datasheet's plots, from an snm run at sf_hot and a retry run at tt,
-# and the column layout drawn from its GDS.
-SNM_RUN   := build/plots/snm/spec/snm/sf_hot_temp_125_vdd_1.35_sample_1
-RETRY_RUN := build/plots/retry/spec/retry/tt
+# The datasheet's plots: an snm run at sf_hot, a retry run and a typical run
+# at tt, the model bench at the five corners, the study of `make sag`, and the
+# column layout drawn from its GDS.
+SNM_RUN     := build/plots/snm/spec/snm/sf_hot_temp_125_vdd_1.35_sample_1
+RETRY_RUN   := build/plots/retry/spec/retry/tt
+TYPICAL_RUN := build/plots/typical/spec/typical/tt
+MODEL_RUNS  := build/plots/model/spec/model
 
 plots: all
 	signoff sim $(CONFIG) snm --corner sf_hot --out build/plots/snm
 	signoff sim $(CONFIG) retry --corner tt --out build/plots/retry
-	python3 doc/plots.py $(SNM_RUN) $(RETRY_RUN)
+	signoff sim benches/typical.toml typical --corner tt --out build/plots/typical
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/plots/model
+	python3 doc/plots.py $(SNM_RUN) $(RETRY_RUN) $(TYPICAL_RUN)
+	python3 doc/model_plots.py $(MODEL_RUNS) $(SAG)/spec/sag
 	python3 doc/layout_png.py build/layout/column.gds doc
 
 # Energy split
@@ -125,6 +131,20 @@ energy-split: all
 	python3 benches/energy_split.py $(SPLIT)/access/spec/access/tt $(SPLIT)/access/spec/access/tt $(SPLIT)/deck
 	cd $(SPLIT)/deck && ngspice -b run.sp > run.log
 	python3 benches/energy_tables.py $(SPLIT)/deck/run.log
+
+# Supply sag
+# The model's study at tt and slow_cold: block runs and mismatch samples of
+# the column at three supplies, 10,000 accesses on the model, and at
+# slow_cold one read on transistors timed both ways. About 15 CPU minutes a
+# corner.
+SAG := build/sag
+
+sag: all
+	rm -rf $(SAG)
+	signoff sim benches/sag.toml sag --corner tt,slow_cold -j 2 --out $(SAG)
+	@for corner in tt slow_cold; do \
+	  echo; echo "$$corner"; grep -v '^phase' $(SAG)/spec/sag/$$corner/command.log; \
+	done
 
 # Crossings
 # The blocks' shortest benches, with their mismatch samples, at the crossings
@@ -154,8 +174,11 @@ test: all
 	  echo; echo "signoff/pending:"; cat signoff/pending; \
 	  [ $$column -eq 0 ] && [ $$macro -eq 0 ]
 
+# Leaf schematics
+# The leaves and their symbols are drawn by the scripts beside them.
 schematics:
-	python3 xschem/draw.py
+	python3 xschem/leaves.py
+	python3 xschem/symbols.py
 
 clean:
 	rm -rf build

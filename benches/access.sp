@@ -1,7 +1,7 @@
-* sram16x16 access bench: flipping write, read, input changes at ack, fast environment
+* sram16x16 access bench: write, read, inputs changed at ack, fast environment
 
 * ==============================================================================
-* access.sp   read latency, read cycle and access energy
+* access.sp   write, read, inputs changed at ack, fast environment
 * ==============================================================================
 
 .param vdd=1.8

@@ -1,7 +1,7 @@
-* sram16x16 column bench: a flipping write and an immediate read
+* sram16x16 column bench: flipping write and immediate read of one column
 
 * ==============================================================================
-* column.sp   write margins and precharge residue of one column
+* column.sp   flipping write and immediate read of one column
 * ==============================================================================
 
 .param vdd=1.8

@@ -1,7 +1,7 @@
-* sram16x16 hold bench: a read with req held high for 100 us
+* sram16x16 hold bench: read data held with req high for 100 us
 
 * ==============================================================================
-* hold.sp   read data held while req stays high after ack
+* hold.sp   read data held with req high for 100 us
 * ==============================================================================
 
 .param vdd=1.8

@@ -43,6 +43,7 @@ module sram16x16_model (
   logic [3:0]  op_a;
   logic [15:0] op_d;
   logic        hung, held;
+  logic        seen_change, seen_fall, seen_rise;
   realtime     countdown, changed;
 
   task automatic violation(input string what);
@@ -78,15 +79,21 @@ module sram16x16_model (
             held      = requests == stuck_ack_request;
             countdown = we ? WRITE_TIME : READ_TIME;
             q         = 'x;
+            {seen_change, seen_fall, seen_rise} = 3'b000;
             requests++;
             phase     = BUSY;
           end
 
         BUSY: begin
-          if ({we, a & ~ignored_address_bits, d} != {op_we, op_a, op_d})
+          // Each rule counts once a request, however long it stays broken
+          if ({we, a & ~ignored_address_bits, d} != {op_we, op_a, op_d} && !seen_change) begin
             violation("a, we or d changed before ack");
-          if (!req && !hung)
+            seen_change = 1'b1;
+          end
+          if (!req && !hung && !seen_fall) begin
             violation("req fell before ack");
+            seen_fall = 1'b1;
+          end
           countdown -= 1;
           if (countdown <= 0 && !hung) begin
             if (op_we) cells[op_a] = op_d;
@@ -104,7 +111,10 @@ module sram16x16_model (
           end
 
         RETURNING: begin
-          if (req) violation("req rose before ack fell");
+          if (req && !seen_rise) begin
+            violation("req rose before ack fell");
+            seen_rise = 1'b1;
+          end
           countdown -= 1;
           if (countdown <= 0) begin
             ack   = 1'b0;
@@ -142,6 +152,13 @@ module logic_bench;
   logic [8:0]  unknown;
   logic        checking;
 
+  logic        protocol_reset = 1'b1, protocol_req = 1'b0, protocol_we = 1'b0, protocol_ack;
+  logic [3:0]  protocol_a = '0;
+  logic [15:0] protocol_d = '0, protocol_q;
+  int          protocol_requests, protocol_violations;
+  int          case_start, cases_met, cases_missed;
+  string       case_fault;
+
   always #10 clk = ~clk;
 
   sram_bist bist (
@@ -153,6 +170,13 @@ module logic_bench;
     .reset(mem_reset), .req, .we, .a, .d, .ack, .q,
     .dead, .hang_request, .stuck_ack_request, .stuck_bit, .ignored_address_bits,
     .requests, .violations
+  );
+
+  sram16x16_model protocol_macro (
+    .reset(protocol_reset), .req(protocol_req), .we(protocol_we), .a(protocol_a), .d(protocol_d),
+    .ack(protocol_ack), .q(protocol_q),
+    .dead(1'b0), .hang_request(-1), .stuck_ack_request(-1), .stuck_bit(-1), .ignored_address_bits(4'b0000),
+    .requests(protocol_requests), .violations(protocol_violations)
   );
 
   // ----------------------------------------------------------------------------
@@ -274,7 +298,120 @@ module logic_bench;
     check(scenario, violations == first_violations, "the handshake was broken");
   endtask
 
+  // ----------------------------------------------------------------------------
+  // Protocol cases
+  // ----------------------------------------------------------------------------
+  // The second model is driven directly, and each case gives the violations
+  // its breach must count, one for each rule broken. A case that counts
+  // otherwise, or whose handshake does not finish, is a miss.
+
+  task automatic await_ack(input logic level);
+    fork
+      wait (protocol_ack === level);
+      #100;
+    join_any
+    disable fork;
+    if (protocol_ack !== level && case_fault == "")
+      case_fault = level ? "no ack" : "ack did not fall";
+  endtask
+
+  task automatic present(input logic write, input logic [3:0] address, input logic [15:0] data);
+    {protocol_we, protocol_a, protocol_d} = {write, address, data};
+    #20;
+  endtask
+
+  task automatic complete;
+    await_ack(1'b1);
+    protocol_req = 1'b0;
+    await_ack(1'b0);
+  endtask
+
+  task automatic begin_case;
+    #10;
+    case_start = protocol_violations;
+    case_fault = "";
+  endtask
+
+  task automatic end_case(input string name, input int expected);
+    int counted;
+    #10 counted = protocol_violations - case_start;
+    if (counted != expected && case_fault == "")
+      case_fault = "count differs";
+    if (case_fault == "") begin
+      cases_met++;
+      $display("%-22s violations %0d, expected %0d  met", name, counted, expected);
+    end else begin
+      cases_missed++;
+      $display("%-22s violations %0d, expected %0d  MISSED, %s", name, counted, expected, case_fault);
+    end
+  endtask
+
+  task automatic protocol_cases;
+    protocol_reset = 1'b0;
+
+    // Clean access
+    begin_case;
+    present(1'b1, 4'd9, 16'h1234);
+    protocol_req = 1'b1;
+    complete;
+    present(1'b0, 4'd9, 16'h0000);
+    protocol_req = 1'b1;
+    complete;
+    if (protocol_q !== 16'h1234) case_fault = "read back wrong data";
+    end_case("clean_write_read", 0);
+
+    // The operation may change in the same event as ack rising
+    begin_case;
+    present(1'b0, 4'd9, 16'h0000);
+    protocol_req = 1'b1;
+    await_ack(1'b1);
+    protocol_a = 4'd3;
+    protocol_req = 1'b0;
+    await_ack(1'b0);
+    end_case("address_moved_with_ack", 0);
+
+    // Only a release of reset with req high breaks the rule
+    begin_case;
+    protocol_reset = 1'b1;
+    present(1'b0, 4'd2, 16'h0000);
+    protocol_req = 1'b1;
+    #10 protocol_req = 1'b0;
+    #10 protocol_reset = 1'b0;
+    end_case("request_within_reset", 0);
+
+    begin_case;
+    protocol_reset = 1'b1;
+    present(1'b0, 4'd2, 16'h0000);
+    protocol_req = 1'b1;
+    #10 protocol_reset = 1'b0;
+    complete;
+    end_case("reset_released_in_req", 1);
+
+    // Operation moved before ack
+    begin_case;
+    present(1'b0, 4'd9, 16'h0000);
+    protocol_req = 1'b1;
+    #1 protocol_a = 4'd10;
+    complete;
+    end_case("address_moved_in_req", 1);
+
+    begin_case;
+    present(1'b0, 4'd9, 16'h0000);
+    protocol_req = 1'b1;
+    #1 protocol_we = 1'b1;
+    complete;
+    end_case("we_moved_in_req", 1);
+
+    begin_case;
+    present(1'b1, 4'd9, 16'h00FF);
+    protocol_req = 1'b1;
+    #1 protocol_d = 16'hFF00;
+    complete;
+    end_case("data_moved_in_req", 1);
+  endtask
+
   initial begin
+    $timeformat(-9, 1, "", 0);
     rst_n = 1'b0;
     failures        = 0;
     unknown_outputs = 0;
@@ -285,6 +422,8 @@ module logic_bench;
     stuck_ack_request    = -1;
     stuck_bit            = -1;
     ignored_address_bits = '0;
+    cases_met            = 0;
+    cases_missed         = 0;
 
     #1 check("reset", mem_reset === 1'b1 && req === 1'b0, "mem_reset not high at power-up");
     repeat (3) @(posedge clk);
@@ -302,11 +441,15 @@ module logic_bench;
     run("four_rows",  1'b0,  1'b1,  1'b0, -1,   -1,   -1,    4'b1100);
     run("eight_rows", 1'b0,  1'b1,  1'b0, -1,   -1,   -1,    4'b0001);
 
+    protocol_cases;
+
     foreach (unknown[i])
       unknown_outputs += unknown[i];
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("protocol_cases_met = %0d", cases_met);
+    $display("protocol_cases_missed = %0d", cases_missed);
     $finish;
   end
 

@@ -1,7 +1,7 @@
-* sram16x16 opposite bench: reads against 15 opposite cells a column
+* sram16x16 opposite bench: read of row 5 against 15 opposite cells
 
 * ==============================================================================
-* opposite.sp   read of row 5 against 15 opposite cells a column
+* opposite.sp   read of row 5 against 15 opposite cells
 * ==============================================================================
 
 .param vdd=1.8

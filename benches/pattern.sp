@@ -1,7 +1,7 @@
 * sram16x16 pattern bench: checkerboard and inverse by sram_bist in Icarus
 
 * ==============================================================================
-* pattern.sp   whole-macro checkerboard test driven by sram_bist
+* pattern.sp   checkerboard and inverse by sram_bist in Icarus
 * ==============================================================================
 
 .param vdd=1.8

@@ -1,7 +1,7 @@
-* sram16x16 retry bench: a write whose first verify fails in one column
+* sram16x16 retry bench: write retried after a one-column mismatch
 
 * ==============================================================================
-* retry.sp   write retried after a one-column mismatch, then read back
+* retry.sp   write retried after a one-column mismatch
 * ==============================================================================
 
 .param vdd=1.8

@@ -1,7 +1,7 @@
-* sram16x16 slow-cell bench: a write retried into one slow cell
+* sram16x16 slow-cell bench: write retried into a cell too slow for one drive
 
 * ==============================================================================
-* slow_cell.sp   write retry into a cell too slow for the first drive
+* slow_cell.sp   write retried into a cell too slow for one drive
 * ==============================================================================
 
 .param vdd=1.8

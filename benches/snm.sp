@@ -1,4 +1,4 @@
-* bitcell read static noise margin
+* bitcell snm bench: read butterfly of one bitcell by DC sweeps
 * ==============================================================================
 * snm.sp   read butterfly of one bitcell by DC sweeps
 * ==============================================================================

@@ -1,7 +1,7 @@
 * sram16x16 startup bench: supply ramp with reset, idle, write and read
 
 * ==============================================================================
-* startup.sp   power-up, standby current and first access
+* startup.sp   supply ramp with reset, idle, write and read
 * ==============================================================================
 
 .param vdd=1.8

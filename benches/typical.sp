@@ -1,7 +1,7 @@
-* sram16x16 typical bench: one flipping write and its read at 1.8 V
+* sram16x16 typical bench: flipping write and its read at 1.8 V
 
 * ==============================================================================
-* typical.sp   the first two accesses of the access bench, for make typical
+* typical.sp   flipping write and its read at 1.8 V
 * ==============================================================================
 
 .param vdd=1.8
@@ -27,11 +27,14 @@ venv   vdd_env   0 {vdd}
 .tran 200p 600n
 
 .control
-save req ack we drive_a3 vdd_macro i(vmacro) xdut.xctl.vlr
+save req ack we drive_a3 vdd_macro i(vmacro) xdut.xctl.vlr xdut.pc_n xdut.wl3 d0 q0
 * 80% of 1.8 V
 stop when v(drive_a3) > 1.44
 run
 rusage all
+
+* Waves for the datasheet's timing diagram
+wrdata typical_wave.dat v(req) v(we) v(xdut.pc_n) v(xdut.wl3) v(ack) v(d0) v(q0)
 .endc
 
 .include access_figures.inc

@@ -2,12 +2,12 @@
 # ==============================================================================
 # plots.py   datasheet plots from bench runs
 # ==============================================================================
-"""Draws doc/snm_butterfly.png and doc/write_retry.png.
+"""Draws doc/snm_butterfly.png, doc/write_retry.png and doc/timing.png.
 
-The first comes from one run folder of the snm bench, the second from one run
-folder of the retry bench, as signoff leaves them under build/signoff:
+They come from one run folder each of the snm, retry and typical benches, as
+signoff leaves them:
 
-    python3 doc/plots.py SNM_RUN_FOLDER RETRY_RUN_FOLDER
+    python3 doc/plots.py SNM_RUN_FOLDER RETRY_RUN_FOLDER TYPICAL_RUN_FOLDER
 """
 
 import sys
@@ -42,9 +42,15 @@ def columns(path, count):
 # Read butterfly
 # ------------------------------------------------------------------------------
 
-def butterfly(folder):
+def butterfly_curves(folder):
+    """Returns the two sweeps of an snm run folder, each as its q and qb traces."""
     _, (q_a, qb_a) = columns(folder / "snm_q.dat", 2)
     _, (q_b, qb_b) = columns(folder / "snm_qb.dat", 2)
+    return (q_a, qb_a), (q_b, qb_b)
+
+
+def butterfly(folder):
+    (q_a, qb_a), (q_b, qb_b) = butterfly_curves(folder)
     figure, axes = plt.subplots(figsize=(4, 4), dpi=100)
     axes.plot(q_a, qb_a, label="qb against q")
     axes.plot(q_b, qb_b, label="q against qb")
@@ -75,8 +81,27 @@ def retry(folder):
     figure.savefig(HERE / "write_retry.png")
 
 
+# ------------------------------------------------------------------------------
+# Timing diagram
+# ------------------------------------------------------------------------------
+
+def timing(folder):
+    names = ["req", "we", "pc_n", "wl3", "ack", "d0", "q0"]
+    time, traces = columns(folder / "typical_wave.dat", len(names))
+    figure, axes = plt.subplots(len(names), 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    for axis, name, trace in zip(axes, names, traces):
+        axis.plot(time * 1e9, trace, linewidth=1)
+        axis.set_ylabel(name, rotation=0, ha="right", fontsize=7)
+        axis.set_yticks([])
+    axes[0].set_title(f"A write of FFFF to row 3 and its read, {folder.name}", fontsize=8)
+    axes[-1].set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(HERE / "timing.png")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         raise SystemExit(__doc__)
     butterfly(Path(sys.argv[1]))
     retry(Path(sys.argv[2]))
+    timing(Path(sys.argv[3]))
