@@ -28,14 +28,17 @@ in signoff/pending.
        bitline before the cell has flipped, and the retry repeats the same
        window for ever.
      - high
-     - A retry holds the word line open one completion round trip longer.
-       The drive margin is measured. A cell that never flips leaves the
+     - A retry enables the match rails only after done has come back, so
+       its word line stays open for the done round trip and then for the
+       match rails and their tree. Measured in the retry bench at tt: first
+       drive 2.17 ns, long drive 3.51 ns. The first controller held it only
+       0.09 ns longer (finding L9). A cell that never flips leaves the
        handshake open, and the self-test's watchdog counts it.
      - column bench, drive_margin_ps at every corner and in 40 samples at
        fs_cold. retry bench (d15 changed as the first verify opens) at tt,
-       slow_cold and fast_hot. The planted fault wordline_held_low (row 3
-       never opens), simulated at tt on a patched copy, fails write_margin
-       with a printed -10000 ps. It is not yet in the sign-off's fault check.
+       slow_cold and fast_hot. slow_cell bench at fs_cold (row
+       slow_cell_retry). The planted fault wordline_held_low (row 3 never
+       opens) fails write_margin in the sign-off's fault check.
    * - R2
      - A read acknowledged while the word line is still falling lets an
        address changed at ack pulse another row, and a return phase chosen
@@ -51,8 +54,9 @@ in signoff/pending.
        a cell ratio of 2.
      - high
      - Cell ratio 3 (pull-down 1.26 um), access at minimum length.
-     - snm bench at five corners with 40 samples, and once with 300 samples
-       at sf_hot outside CI (section 2).
+     - snm bench at five corners with 40 samples. ``make snm300`` runs 300
+       samples at sf_hot outside CI: mean 288.4 mV, sigma 15.6 mV, mean
+       minus 3 sigma 241.8 mV, least sample 240.9 mV.
    * - R4
      - The skewed corners were named the wrong way round, so the weakest
        write was never simulated.
@@ -81,9 +85,8 @@ in signoff/pending.
        large negative margin), with the expected measures in may_fail.
      - column, access, opposite, pattern, retry, hold and startup benches
        print their figures from the end of the run whatever completed.
-       The planted fault match_rails_swapped (every verify mismatches),
-       simulated at tt on a patched copy, fails write_margin with a printed
-       figure, not a void run. It is not yet in the sign-off's fault check.
+       The planted fault verify_rails_swapped, in the sign-off's fault check,
+       fails write_margin with a printed figure, not a void run.
    * - C1
      - After a read the bitlines float while req stays high, leak, and can
        raise the second rail and overwrite q.
@@ -106,9 +109,14 @@ in signoff/pending.
      - Precharge is accepted at the detector threshold, so a residue on the
        bitline just driven low can favour d in the verify read.
      - medium
-     - Not fixed yet. The assumption "both bitlines near vdd when pc_n
-       rises" needs a numeric limit and its own measurement.
-     - Open, on the pending list.
+     - Closed. Both bitlines must stand at 95% of vdd or more when the next
+       word line starts to open (10% of vdd), between drive and verify and
+       before an immediate next read. The detector takes a rail at 30 to 48%
+       of vdd, so a 5% residue costs at most a tenth of its swing.
+     - column bench, rows precharge_residue at every corner and
+       precharge_residue_mismatch, 40 samples at slow_cold, the weakest
+       precharge. In the whole sign-off: least 102.3% of vdd at slow_cold,
+       and 102.3% in the worst of the 40 samples.
    * - C4
      - A checkerboard depends only on a[0], so a decoder that reaches four
        rows passes a write-all, read-all test.
@@ -117,9 +125,142 @@ in signoff/pending.
        reads and writes the inverse before moving on, then reads all.
      - pattern bench (64 accesses, 512 bits).
 
-2 Runs
+2 Review of the first landing
+-----------------------------
+
+The macro's first landing, on the schematic at all five corners, was reviewed
+again. Each serious finding is listed below with the fix taken and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - L1
+     - Read latency 7.16 ns at tt against a 1.4 ns budget. The word line
+       stayed open through the done tree and the controller, the bitlines
+       fell to ground, and the energy was 11.0 pJ against 10 pJ.
+     - The read's edge chain was timed and the energy split by block
+       (failure notes, sections 2, 13 and 14). A read acknowledges once its
+       row has closed. The periphery was redrawn and the write enables
+       sized for their lines.
+     - access bench at tt on the extracted column: 12.49 pJ, read latency
+       3.27 ns, read cycle 4.14 ns (failure notes, section 14). Energy stays
+       on the pending list.
+   * - L2
+     - ``make typical`` ran the whole pattern bench for 37 minutes and
+       stopped on the missed energy row.
+     - ``make typical`` runs the access bench at tt alone and prints its
+       table. It fails only when no read latency was measured. The pattern
+       bench has ``make pattern``.
+     - ``make typical``: the typical bench, the access bench's first write
+       and read, 2 min 38 s on one core, its table printed.
+   * - L3
+     - The opposite bench judged q just after ack, but q could already hold
+       the right value from the operating point.
+     - The bench reads the inverse word first, so every bit of q must
+       change.
+     - opposite bench at fast_hot, row opposite_read.
+   * - L4
+     - With the column's layout key the extraction is flat, and the benches'
+       512 initial conditions on nested names reached no node.
+     - q and qb of every cell are labelled in the layout, and
+       benches/cell_ic.py writes the names that the extraction has
+       (xdut.xcol3.xc5_q).
+     - access bench at tt on the extraction with no "IC on non-existent
+       node" warning in its log.
+   * - L5
+     - A fault patched into spice/column.spice changes nothing once the
+       extracted column is simulated.
+     - The circuit faults sit in the decoder and the controller, which
+       stay schematic. The layout fault patches layout/column.tcl.
+     - the fault checks of both sign-off configurations.
+   * - L6
+     - A model refitted from fresh block runs follows a slowed block, so
+       model_read_cycle cannot catch a slower circuit, and a signed error
+       would meet a lone maximum whenever the model is fast.
+     - model.read_cycle_error_pct is an absolute error. The model bench
+       also counts the self-timed macro's errors in a 1,000-access sag at
+       slow_cold, a figure with a fixed bound of none, and the planted
+       fault (a read acknowledged as soon as the read is selected) is aimed
+       at that row.
+     - model bench, rows model_read_cycle at all five corners and
+       model_sag_errors at slow_cold; fault read_ack_at_select.
+   * - L7
+     - A column configuration that declared the locked corners again could
+       not run, and LVS refuses the ideal wire-load capacitors.
+     - signoff/column.toml only includes the locked column limits and adds
+       the cell, the bench and the fault. The estimated loads left
+       spice/column.spice with the layout.
+     - ``signoff run signoff/column.toml``: DRC, LVS, extraction, the
+       column row and the layout fault.
+   * - L8
+     - CI was estimated at 72 to 90 minutes after extraction, against a
+       hard limit of 120.
+     - The pattern bench was measured at slow_cold on the extracted column
+       first, and the whole run is timed in the CPU budget note.
+     - CPU budget note, sections 1 and 4.
+   * - L9
+     - A retry held the word line 2.58 ns against the first drive's
+       2.49 ns, so a slightly slow cell at fs_cold would never be written.
+     - The long drive waits for done and then for the match rails and
+       their tree (failure notes, section 8).
+     - retry bench (windows 2.17 and 3.51 ns at tt), slow_cell bench at
+       fs_cold, row slow_cell_retry.
+   * - L10
+     - The operation latch opened 0.168 ns after ack fell and closed again
+       0.129 ns after req rose, so a fast environment got a write done as a
+       read.
+     - Select gates that hold from req rising to req falling, free before
+       ack falls (failure notes, section 9).
+     - access bench, row fast_environment at slow_cold and fast_hot.
+
+3 Cases of the model
+--------------------
+
+The model's own cases are listed below, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - M1
+     - A parameter fitted at one supply and used at another. Each phase has
+       three parameters, so a fit through three supplies meets its own
+       points exactly and says nothing of the supplies between them.
+     - The fit is through 1.35, 1.65 and 1.95 V, and the model's read
+       cycle is checked against one read cycle of the whole macro at the
+       corner's own supply, which is none of the three at tt (1.8 V).
+     - model bench, row model_read_cycle, run by ``make plots`` at commit
+       dd89cf8 (2026-12-24): 2.89 to 4.49% over the five corners, worst at tt,
+       where the model gives 5.30 ns and the transistors 5.07 ns at 1.8 V.
+   * - M2
+     - An inverter chain sized at 1.8 V tt for the slowest cell meets a
+       slow cell at a low supply or a slow corner, where the bitline slows
+       more than the chain.
+     - The sag study times the same array both ways over the whole sag at
+       tt and slow_cold, with the slowest cell taken at the mean plus three
+       sigma of eight mismatch samples, and one transistor read at 1.35 V,
+       slow_cold checks a point of the curve.
+     - ``make sag`` at commit dd89cf8 (2026-12-24): 0 self-timed and 1,776
+       chain-timed errors at tt, 0 and 5,000 at slow_cold; the transistor read
+       at 1.35 V, slow_cold gave the detector 2.182 ns and the chain 2.904 ns,
+       the model 2.189 and 2.621 ns.
+
+4 Runs
 ------
 
-The runs named above are ``signoff run signoff/sram16x16.toml`` in CI, whose
-report is build/signoff/sram16x16/report.json, and ``signoff sim`` runs of
-single benches while working, named in the README's table of results.
+The rows and faults named above are run by ``signoff run
+signoff/sram16x16.toml`` and ``signoff run signoff/column.toml`` in CI, whose
+reports are build/signoff/sram16x16/report.json and
+build/signoff/column/report.json. The README's table of results names the
+commit of the last whole run. Figures quoted from single benches name their
+``signoff sim`` command where they are given.

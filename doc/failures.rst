@@ -22,17 +22,95 @@ of every cell with .ic, which holds them through the operating point and
 frees them at the start of the transient. The same run then read 16 of 16
 bits at 1.35 and 1.95 V.
 
-2 Energy of a write and a read over its limit
----------------------------------------------
+2 Energy of a write and a read over its limit, attempt 1
+---------------------------------------------------------
 
 The access bench at tt measured 11.0 pJ for a flipping write and a read
-against the specification's 10 pJ (drive 3.93 pJ, verify 3.77 pJ, read
-3.28 pJ, run ``signoff sim signoff/sram16x16.toml access --corner tt``). A
-one-column run split the read into precharge 77 fJ, detector 43 fJ,
-controller and trees 536 fJ and decoder 74 fJ a column. The controller's
-shared lines and the 16 detectors take most of it, not the bitlines. This is
-the first recorded attempt. The row stays on the pending list with its best
-figure until the periphery is resized.
+against the specification's 10 pJ, with a read latency of 7.16 ns and a read
+cycle of 7.97 ns (``signoff sim signoff/sram16x16.toml access --corner tt``,
+schematic column with estimated wire loads). One read of that run, with the
+internal nets saved, gave the chain below, in ns after req rises at the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - ns
+   * - rdsel, r, pcc up, pc_n up (precharge off)
+     - 0.28, 0.59, 0.86, 1.06
+   * - wl_en, word line 3, row up
+     - 1.28, 1.53, 1.69
+   * - blb at half supply, detector rail t, done0
+     - 1.77, 1.93, 2.05
+   * - done tree (dg0, done), araw, ra, xr
+     - 2.33, 2.69, 2.98, 3.21, 3.38
+   * - r, wl_en, word line 3, row down
+     - 3.66, 3.85, 4.18, 4.33
+   * - pc_n down (precharge on), blb back, t down, done0 down
+     - 4.81, 4.98, 5.08, 5.25
+   * - done down, araw down, ra down, ack up
+     - 6.35, 6.69, 6.92, 7.16
+
+The read acknowledged only after the whole precharge and the done tree's
+return to neutral, which belong to the return phase. The word line stayed
+open 2.65 ns while the bitline needed 0.24 ns to reach half supply, so every
+read and verify pulled its bitline to ground. The same run with each block on
+its own supply split the energy as below (pJ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drive
+     - Verify
+     - Read
+   * - precharge
+     - 1.23
+     - 1.22
+     - 1.22
+   * - controller
+     - 0.82
+     - 0.94
+     - 0.69
+   * - detector rails and latch
+     - 0.40
+     - 0.40
+     - 0.40
+   * - detector done gate
+     - 0.29
+     - 0.29
+     - 0.29
+   * - match logic
+     - 0
+     - 0.41
+     - 0.15
+   * - write driver
+     - 0.58
+     - 0
+     - 0.12
+   * - completion trees
+     - 0.17
+     - 0.35
+     - 0.17
+   * - decoder
+     - 0.18
+     - 0.18
+     - 0.26
+   * - cells
+     - 0.27
+     - 0
+     - 0
+
+About 1.6 pJ of the controller's share charged pc_n, wen, wl_en and verify.
+There was no precharge fight and no short-circuit current to speak of. Of
+the read's window, 0.34 pJ was the next access's address and data switching
+after ack. The first split in this note, taken from a one-column run, covered
+only the read and did not add up to the read's figure, so it is replaced by
+this one.
+
+The controller was then rewritten (section 9): a read acknowledges once its
+row has closed with q latched, and the precharge and the fall of done are left
+to the return phase. Attempts 2 and 3 follow in sections 10 and 14.
 
 3 Read cycle measured from the wrong edge
 -----------------------------------------
@@ -79,3 +157,340 @@ d_cosim cut that step back, and where ngspice then stepped back further than
 the output, Icarus was already past it. The output delay of each cosimulation
 is now the longest .tran step (200 ps, 5 ns for the pattern bench), so the
 output goes out directly and no step is cut back.
+
+8 Retry window no longer than the first drive
+---------------------------------------------
+
+In the first controller a retry held the word line open 2.58 ns against the
+first drive's 2.49 ns (retry bench at tt), because match arrived before araw
+and the long drive's acknowledge was gated by araw just as the first drive's
+was. A cell at fs_cold that needed 0.1 ns more than the first window would
+have failed every verify, and ack would never have risen. The long drive now
+enables the match rails only after done has come back (lv, the AND of its
+drive request and araw), so it waits for the done round trip and then for the
+match rails and their tree. In the retry bench at tt the first drive's word
+line is open 2.17 ns and the long drive's 3.51 ns, 1.34 ns longer, while one
+completion round trip (word line open to araw) takes about 1.0 ns (``signoff
+sim signoff/sram16x16.toml retry --corner tt``). The retry bench changes d and
+so cannot show a slow cell. The slow_cell bench builds one column from the
+leaf schematics with 95 fF added on qb of the cell in row 3. At fs_cold its
+first verify mismatches, the long drive writes it, and the word is held
+(first drive 3.25 ns, long drive 5.31 ns, ``signoff sim
+signoff/sram16x16.toml slow_cell --corner fs_cold``). A longer access device
+was tried first, but the band of lengths that only the long drive could write
+was under 0.05 um wide. The band of loads is about 65 to 120 fF: 60 fF is
+written by the first drive, and 125 fF is not written even by the long drive,
+so the write stays unacknowledged and the self-test's watchdog counts it.
+
+9 Operation latch open too late after ack fell
+----------------------------------------------
+
+The first controller's operation latch opened only after ack fell and settled
+0.168 ns later, while req rising closed it again in 0.129 ns. An environment
+that raised req within about 0.04 ns of ack falling, which the handshake
+allows, would have had its write done as a read and acknowledged. Two select
+gates now replace the latch. Each sets from req and we and holds itself until
+req falls, so the select is free again before ack falls and needs no time
+after it. The access bench adds two writes: one whose req rises in the same
+event as ack falls, and one whose we, a and d change in the same event as req.
+Both read back whole at slow_cold and fast_hot (row fast_environment). The
+bench's own input path puts req at the pin 0.36 ns after ack falls at tt, so
+it cannot come closer than that.
+
+The same rewrite moved the read's acknowledge. A read now acknowledges once
+the done tree has fired and its row has closed, with q latched, and leaves the
+precharge and the fall of done to the return phase, as the first attempt's
+chain called for.
+
+10 First drawn column: periphery wiring
+---------------------------------------
+
+The first layout of the column placed one periphery device a slice, with
+vertical metal 2 tracks joining them over about 100 um, and its area was
+809 um2. The access bench at tt on its extraction gave 27.7 pJ, a read latency
+of 4.24 ns and a read cycle of 5.68 ns (``signoff sim signoff/sram16x16.toml
+access --corner tt``), against 8.8 pJ on the schematic column without wire
+loads. The extraction showed where: the detector's rails t and f carried
+28.9 and 27.8 fF of wiring, d 24.8 fF, blb 14.9 fF and the detector's inner
+nets 9 to 14 fF each, all sixteen times over. The periphery was redrawn as
+seven rows of shared-diffusion stacks, 28.4 um tall, with the bitlines
+mirrored down to the detector's gates. The column is now 364 um2, and the
+wiring of every net is listed below (fF, ``signoff extract
+signoff/column.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First layout
+     - Redrawn
+   * - detector rail t
+     - 28.86
+     - 5.57
+   * - detector rail f
+     - 27.77
+     - 6.92
+   * - d
+     - 24.76
+     - 8.47
+   * - blb
+     - 14.92
+     - 7.85
+   * - bl
+     - 11.17
+     - 7.80
+   * - detector dn
+     - 14.34
+     - 5.45
+   * - detector xt
+     - 12.10
+     - 1.72
+   * - verify
+     - 10.62
+     - 3.27
+   * - detector dnn
+     - 8.69
+     - 0.85
+   * - wen
+     - 7.38
+     - 5.47
+
+11 Word line open before the write driver
+-----------------------------------------
+
+The energy split of the drive on the first drawn column gave the detector
+5.6 pJ while the word line was open, more than in a read. A probe of column 0
+showed why: wen rose in about 1.5 ns (0.41 V to 1.71 V) through a minimum
+and2 gate on about 200 fF, while word line 3 was fully open 0.35 ns before
+wen reached 1.71 V. The cell being written pulled its high bitline to ground
+before the driver's pull-up was on, both bitlines were low, the detector took
+the old value first, then the new one, and q toggled twice. Both bitlines of
+every column then had to be restored. wen and verify are now driven by an and2
+whose output stage is 2.52/5.04 um, so wen is up before the word line opens
+(0.85 ns against 1.10 ns after req at tt), and only one bitline of each column
+falls in a drive. Note that this order is kept by sizing, not by the
+handshake. Where it is lost the write still completes, as it did before the
+fix, and only the energy rises.
+
+12 Precharge residue sampled after the read had begun
+-----------------------------------------------------
+
+The first residue figure sampled the bitlines when the word line crossed half
+supply, and fast_hot came out worst at 98.9% of vdd. A probe showed that the
+precharge there was complete and that the read itself had already pulled blb
+down about 5% by that instant. The residue is now sampled when the word line
+passes 10% of vdd, where the access devices are still off, and slow_cold, the
+weakest precharge, is the worst corner.
+
+13 Energy, attempt 2: the read acknowledged at the closed row
+-------------------------------------------------------------
+
+The controller was rewritten as in sections 8 and 9. Its word line now closes
+straight from the completion C-elements (open = nor3 of xr, vat and vaf, into
+the and3 that makes wl_en), the tree C-elements got 0.84 um stacks, and the
+decoder's row gates 0.84/0.84 um with wl_en next to the output. On the first
+drawn column (section 10) the access bench at tt gave 27.38 pJ, a read latency
+of 4.03 ns and a read cycle of 5.21 ns (``signoff sim signoff/sram16x16.toml
+access --corner tt``). The read chain is below, in ns after req rises at the
+pin.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - ns
+   * - rdsel, r, pc_n up
+     - 0.23, 0.33, 0.53
+   * - wl_en, word line 3, row up
+     - 0.75, 1.01, 1.24
+   * - blb at half supply, detector rail, done0
+     - 1.28, 1.89, 2.35
+   * - done, xr, araw
+     - 2.83, 3.08, 3.10
+   * - word line 3 closed, row down
+     - 3.63, 3.85
+   * - ack up
+     - 4.03
+
+The split below comes from the deck that ``make energy-split`` now builds,
+which runs the same two accesses with every block of the macro on its own
+supply (pJ).
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drive
+     - Verify
+     - Read
+   * - precharge
+     - 1.23
+     - 1.25
+     - 1.25
+   * - controller logic
+     - 0.27
+     - 0.50
+     - 0.32
+   * - controller line drivers
+     - 1.01
+     - 1.20
+     - 0.36
+   * - detector
+     - 6.76
+     - 3.44
+     - 3.27
+   * - match logic
+     - 0
+     - 1.74
+     - 0
+   * - write driver
+     - 2.16
+     - 0
+     - 0
+   * - completion trees
+     - 0.19
+     - 0.37
+     - 0.19
+   * - decoder
+     - 0.28
+     - 0.25
+     - 0.25
+   * - cells
+     - 1.13
+     - 0
+     - 0
+   * - sum
+     - 13.01
+     - 8.76
+     - 5.65
+
+The read now acknowledges before the precharge, 3 ns sooner than in
+attempt 1, but the first drawn column's wiring swamped the gain, and the
+detector's 6.76 pJ in the drive was traced to the word line opening before the
+write driver (section 11).
+
+14 Energy, attempt 3: redrawn periphery and sized write enables
+---------------------------------------------------------------
+
+The periphery was redrawn (section 10) and the wen and verify drivers sized
+for their lines (section 11). The access bench at tt on the extracted column
+gave 12.49 pJ, a read latency of 3.27 ns and a read cycle of 4.14 ns
+(``signoff sim signoff/sram16x16.toml access --corner tt --out
+build/lead/acc_tt``), and a read latency of 9.53 ns at slow_cold. The read
+chain of the same netlist is below, in ns after req rises at the pin.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - ns
+   * - rdsel, r, pc_n up
+     - 0.23, 0.33, 0.53
+   * - wl_en, word line 3, row up
+     - 0.76, 1.02, 1.25
+   * - blb at half supply, detector rail, done0
+     - 1.23, 1.48, 1.63
+   * - done, xr, araw
+     - 2.07, 2.33, 2.34
+   * - word line 3 closed, row down
+     - 2.87, 3.09
+   * - ack up
+     - 3.27
+   * - return: req down, done down, ack down
+     - 4.64, 4.47, 5.52
+
+The split below comes from ``make energy-split`` on that run (pJ). Its
+window sums to 13.03 pJ, 0.54 pJ more than the bench's own figure. All of
+the difference is in the drive (5.35 pJ against the bench's 4.81 pJ), and its
+cause was not traced.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drive
+     - Verify
+     - Read
+   * - precharge
+     - 0.82
+     - 0.85
+     - 0.85
+   * - controller logic
+     - 0.28
+     - 0.51
+     - 0.32
+   * - controller line drivers
+     - 0.92
+     - 0.73
+     - 0.38
+   * - detector
+     - 1.71
+     - 1.13
+     - 1.12
+   * - match logic
+     - 0
+     - 0.71
+     - 0
+   * - write driver
+     - 0.74
+     - 0
+     - 0
+   * - completion trees
+     - 0.19
+     - 0.39
+     - 0.20
+   * - decoder
+     - 0.28
+     - 0.25
+     - 0.25
+   * - cells
+     - 0.42
+     - 0
+     - 0
+   * - sum
+     - 5.35
+     - 4.56
+     - 3.12
+
+The energy row is still missed after three attempts and stays on the pending
+list with 12.49 pJ. Of the detector's 3.97 pJ, 0.86 pJ in a read and
+1.29 pJ in a drive flow while the word line is open, as current through its
+input gates while a bitline falls slowly past them. The controller's line
+drivers take 2.02 pJ charging pc_n, wen, wl_en and verify across sixteen
+columns. A detector whose inputs draw no current in transit, and smaller
+write enables ordered by handshake rather than by size, are the next steps.
+
+15 Model fault that moved nothing beyond a bound
+------------------------------------------------
+
+The planted fault that must move a figure of the model was first aimed at
+the model's drive margin at slow_cold (word line closing after the written
+cell flips, 4.26 ns on the clean circuit, model bench at slow_cold of
+2026-12-24). A drive C-element that took the row in place of araw only
+brought it to 3.15 ns, because the cell flips about half a nanosecond after
+the word line opens, well before the several gates that close it. A read
+sequencer C-element that took the row in place of done moved the model's
+read margin (ack after the detector fires) from 3.41 to 2.50 ns for the same
+reason. Both faults slow the access without breaking it, and the model,
+refitted from the faulty block runs, follows them.
+
+The fault kept is the read acknowledge gate taking the operation select's
+inverse in place of the read sequencer's. The column's read is then
+acknowledged with no word line opened, the model's read margin has no
+detector edge to stand on, and all 500 reads of the model bench's sag run
+count as errors (model bench at slow_cold on a patched copy, 2026-12-24).
+The row that it fails, model_sag_errors, holds the model's own error count
+to zero.
+
+16 Whole sign-off killed for memory
+-----------------------------------
+
+A whole sign-off run in CI while the model bench and a 40-sample column run
+were started beside it lost five pattern runs and four startup runs to the
+kernel's out-of-memory killer (ngspice exit code -9). Each whole-macro
+ngspice run holds about 3 GB, so `make test` runs at most six at once, and
+nothing else that simulates the whole macro may run beside it.
