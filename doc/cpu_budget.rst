@@ -56,6 +56,13 @@ each, against the 3 that the budget assumed. The bench is over its budget of
 20 CPU minutes a corner by 4.5 minutes (23%). Five corners take about two CPU
 hours, which six cores finish in about 25 minutes of the CI run.
 
+On the first drawn column's extraction, the bench at slow_cold read 512 of
+512 bits in 1,428 CPU seconds (23.8 minutes), with 16,050 time points (4,114
+rejected) and 94,296 Newton iterations (``signoff sim signoff/sram16x16.toml
+pattern --corner slow_cold``, in a copy of the project of 2026-12-24 16:10,
+running alone on one core). That is about the cost on the schematic
+(24.5 minutes), still 19% over the budget of 20 minutes a corner.
+
 2 What was tried
 ----------------
 
@@ -115,26 +122,59 @@ default reltol with KLU.
 3 Rest of the sign-off
 ----------------------
 
-The other benches cost far less a run, as listed below (one run each, tt).
+The other benches cost far less a run. The analysis times below are ngspice's
+own (``rusage all``), from the whole sign-off of section 4, with the column
+extracted. The snm and model benches do not print them; for the model bench
+the span between the first and the last file that each corner's run wrote is
+given instead.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs in CI
-     - Whole run
+     - Runs
+     - Analysis a run
+   * - pattern
+     - 5
+     - 1,447 to 1,748 s
    * - access
      - 5
-     - 284 s
+     - 413 to 559 s
+   * - hold
+     - 2
+     - 361 and 372 s
+   * - retry
+     - 3
+     - 100 to 205 s
    * - startup
      - 5
-     - 243 s
+     - 150 to 173 s
    * - opposite
      - 2
-     - 132 s
+     - 55 and 103 s
+   * - slow_cell
+     - 1
+     - 26 s
    * - column
      - 165
-     - 17 s
+     - 8 to 25 s, median 14 s
    * - snm
      - 200
-     - about 2 s
+     - not printed
+   * - model
+     - 5 corners of 7 runs
+     - 218 to 239 s a corner, wall time
+
+4 Whole sign-off
+----------------
+
+``.ci/run`` on a clean clone of commit 310c5bb (run from 2026-12-24 23:43
+UTC), with the machine's eight cores and six jobs, took 62.5 minutes from
+start to end. It ran both configurations whole: the drawn column (DRC, LVS,
+extraction, its row and its layout fault) and the macro, whose spec check took
+3,290 s and whose four planted faults took 421 s. ngspice's own elapsed times
+of the 201 runs that print them add up to 17,181 s (286 minutes); the runs of
+the model bench (35 in the spec check, more in the faults) and the snm bench's
+200 print none. This is inside the 90 minutes kept for CI against its hard
+limit of 120. The pattern bench is still over its budget of 20 CPU minutes a
+corner, by up to 46% at slow_cold (1,748 s), and sets the length of the run.

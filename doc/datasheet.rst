@@ -15,11 +15,16 @@ ends when one bitline of every column has discharged past the column's
 dual-rail detector and the word line has closed. A write drives the cell,
 precharges, reads the cell back through the same detector and acknowledges
 only when every column matches its data. A column that does not match makes
-the write drive again with the word line held open one round trip longer.
+the write drive again with the word line held open at least one completion
+round trip longer.
 
-The macro is specified from 1.35 to 1.95 V and from -40 to 125 C. All figures
-in this sheet are from simulation of the schematic with estimated wire loads.
-No block is drawn yet.
+The macro is specified from 1.35 to 1.95 V and from -40 to 125 C. The bit
+column is drawn in Magic, and every macro figure in this sheet is simulated
+with the column's extraction (capacitance only). The decoder, completion
+trees and controller are simulated from their schematics. A Python model,
+fitted at each corner from block runs at three supplies, gives latency and
+completion margins against supply, and carries the supply-sag study of
+section 6.
 
 2 Pins
 ------
@@ -56,88 +61,269 @@ The macro has the pins below. a, we and d are bundled with req.
      - acknowledge
    * - q[15:0]
      - out
-     - read data, valid from ack rising until the next req rises
+     - read data, valid from ack rising until the next req rises; not set
+       by reset, so unknown until the first read
 
-3 Handshake
+3 Operation
 -----------
+
+A read starts when req rises with we low. The controller turns the precharge
+off, opens the addressed word line, and waits until the detector of every
+column has taken a rail and the completion tree has gathered them. It then
+closes the word line, and ack rises with q latched. A write starts when req
+rises with we high. The write drivers pull one bitline of every column low
+with the word line open until the detectors see the driven bitlines, the word
+line closes and the precharge restores the bitlines, and the word is read back
+through the same detectors. ack rises only when every column matches its
+data. A column that does not match makes the write drive again with a longer
+window. In the return phase, after req falls, the precharge and the detectors
+return to neutral before ack falls.
+
 
 a, we and d must be stable when req rises at the pins (setup 0 ns) and held
 until ack rises. They may change in the same event as ack rising, because the
-word line has closed and the operation is latched by then. req may stay high
-after ack for as long as the host needs. The bitlines are precharged before a
-read acknowledges, so they do not float while req is held, but a read held for
-100 us has not been simulated yet. reset is held high while the supply ramps
-and released with req low.
+word line has closed and the operation is selected by then. The operation is
+held by two select gates from req rising to req falling, so req may rise
+again in the same event as ack falls. req may stay high after ack for as long
+as the host needs. The precharge turns back on as soon as the row has closed,
+so the bitlines do not float while req is held. reset is held high while the
+supply ramps and released with req low.
 
-4 Characteristics
------------------
+The write and read below are the first two accesses of the typical bench at
+1.8 V, tt, 27 C (``make plots`` at commit dd89cf8, 2026-12-24). pc_n low is
+the precharge on, wl3 the addressed word line. The write's word line opens
+twice, once to drive and once to verify. q0 starts at 1.43 V because the bench
+begins at an operating point in which the output latch sits between its
+states; it takes a rail about 10 ns in, before the first request.
+
+.. image:: timing.png
+
+4 Electrical characteristics
+----------------------------
 
 The figures below are the worst over each row's corners in the whole sign-off
-(``make test`` on a clean clone of commit dce4ca8, 2026-12-24). Every block was
-simulated from its schematic with estimated wire loads.
+(``.ci/run`` on a clean clone of commit 310c5bb, run from 2026-12-24 23:43
+UTC). Extracted means that the bit column was simulated from its extraction
+with the decoder, completion trees and controller from their schematics. Model
+means the Python model fitted at the corner from block runs of that sign-off.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 17 25
+   :widths: 34 15 14 20 17
 
    * - Figure
      - Limit
-     - Measured
+     - Value
      - Corner
+     - Source
    * - Read latency, req to ack
      - at most 40 ns
-     - 22.1 ns
+     - 9.53 ns
      - slow_cold
+     - extracted
    * - Read latency, req to ack
      - at most 40 ns
-     - 7.16 ns
+     - 3.27 ns
      - tt
+     - extracted
    * - Read cycle, latency plus return phase
      - goal 6 ns
-     - 7.97 ns
+     - 4.14 ns
      - tt
+     - extracted
+   * - Read cycle, req falling one gate after ack
+     - goal 6 ns
+     - 5.07 ns
+     - tt
+     - extracted
    * - Energy, flipping write and read
      - at most 10 pJ
-     - 11.0 pJ
+     - 12.49 pJ
      - tt
+     - extracted
    * - Write margin, ack after the cell settles
      - at least 100 ps
-     - 6,364 ps
+     - 6,140 ps
      - fast_hot
+     - extracted
    * - Write margin, 40 mismatch samples
      - at least 100 ps
-     - 6,290 ps
+     - 6,051 ps
      - fast_hot
+     - extracted
    * - Drive margin, 40 mismatch samples
      - at least 0 ps
-     - 2,612 ps
+     - 1,956 ps
      - fs_cold
+     - extracted
+   * - Precharge residue, lower bitline as a word line opens
+     - at least 95% of vdd
+     - 102.3%
+     - slow_cold, 40 samples
+     - extracted
    * - Read static noise margin, mean minus 3 sigma of 40
      - at least 50 mV
-     - 239.7 mV
+     - 239.5 mV
      - sf_hot, 1.35 V, 125 C
+     - schematic cell
    * - Read with 15 opposite cells on the column
      - 16 of 16 bits
      - 16 of 16
      - fast_hot, 1.35 and 1.95 V
+     - extracted
    * - Read data held 100 us with req high
      - 16 of 16 bits
      - 16 of 16
      - fast_hot, sf_hot
+     - extracted
    * - Checkerboard and inverse, 64 accesses
      - 512 of 512 bits
      - 512 of 512
      - all five
+     - extracted
    * - Standby current
      - goal 200 nA
-     - 40.8 nA
+     - 35.6 nA
      - tt
+     - extracted
+   * - Read cycle, model against transistors
+     - within 15%
+     - 4.49%
+     - tt
+     - model
+   * - Errors in a 1,000-access sag
+     - none
+     - 0
+     - slow_cold
+     - model
 
-The energy misses the specification's 10 pJ (drive 3.93, verify 3.77 and read
-3.28 pJ at tt), and the read cycle misses its goal. Both stand on the pending
-list (signoff/pending) with every other item not met or not built yet.
+The energy misses the specification's 10 pJ (drive 4.81, verify 4.56 and
+read 3.12 pJ at tt). It stands on the pending list (signoff/pending) with
+every other item not met. The access bench's environment lowers req 1.4 ns
+after ack rises, while the precharge is already restoring the bitlines, so its
+read cycle of 4.14 ns is shorter than the model bench's, whose req falls one
+kit gate after ack.
 
-5 Corners
+5 Model
+-------
+
+The model in model/ treats each phase of an access as an alpha-power delay,
+t = k V / (V - Vt)^a, with k, Vt and a fitted at the corner through three
+block runs at 1.35, 1.65 and 1.95 V. The column runs hold one extracted column
+with the controller, the decoder and the loads of the other fifteen columns,
+and time a flipping write and a read. The tree runs time the done tree over
+16 columns. The read latency is the column's req to ack plus the tree's rise,
+the read cycle adds the return phase and the tree's fall, and the margins are
+differences of phases fitted on their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Late edge
+     - Early edge
+   * - read
+     - ack
+     - detector rail up
+   * - drive
+     - word line closing
+     - cell flipped
+   * - write
+     - ack
+     - cell within 10% of its rails
+
+Its read cycle at each corner's own supply is compared below with one read
+cycle of the whole macro on transistors (req falling one kit gate after ack),
+from the model bench of the same sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - Model read cycle
+     - Transistor read cycle
+     - Error
+   * - tt
+     - 1.8 V
+     - 5.30 ns
+     - 5.07 ns
+     - 4.49%
+   * - slow_cold
+     - 1.35 V
+     - 15.83 ns
+     - 15.39 ns
+     - 2.89%
+   * - fast_hot
+     - 1.95 V
+     - 4.01 ns
+     - 3.84 ns
+     - 4.48%
+   * - fs_cold
+     - 1.35 V
+     - 10.98 ns
+     - 10.64 ns
+     - 3.20%
+   * - sf_hot
+     - 1.35 V
+     - 9.04 ns
+     - 8.67 ns
+     - 4.29%
+
+6 Supply sag
+------------
+
+The study sags the supply from 1.95 to 1.35 V and back over 10,000
+accesses, alternately a write and a read. The rate is that of a 100 uF storage
+capacitor feeding a 1 mA radio burst, 10 V/s, so the fall takes 60 ms and each
+access stands for 12 us of it. The supply moves by less than 1 uV within one
+access, so each access sees one supply.
+
+The self-timed macro errs only where one of its completion margins is below
+zero. The chain-timed array is the same column whose detector is fired, and
+whose write pulse is ended, by a chain of kit inverters (inv_1, each loading
+the next) sized at 1.8 V tt as the least even stage count whose delay is at
+least the slowest cell's: 28 stages for the read and 16 for the write. The
+slowest of the 256 cells is taken at the mean plus three sigma of eight
+mismatch samples of the column at each supply. The chain's stage delay comes
+from a block run of a 20-stage chain at the same corner.
+
+The error counts below come from ``make sag`` (run of 2026-12-24 at commit
+dd89cf8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Self-timed errors
+     - Chain-timed errors
+     - Read latency at 1.95 and 1.35 V
+   * - tt
+     - 0
+     - 1,776
+     - 2.98 and 6.43 ns
+   * - slow_cold
+     - 0
+     - 5,000
+     - 3.51 and 9.87 ns
+
+At tt the slowest cell's bitline slows by 2.62 times from 1.95 to 1.35 V and
+the chain by 2.24 times, so the chain-timed read fails below about 1.8 V. At
+slow_cold the slowest cell is already slower than the 28-stage chain at
+1.95 V, so every read fails, while the writes still pass. The self-timed macro
+slows instead: its read latency grows by 2.8 times at slow_cold and never
+errs.
+
+One read at 1.35 V, slow_cold, on transistors confirms a point of the curve.
+In a column run with a 28-stage chain started by the word line, the detector
+took a rail after 2.182 ns and the chain fired after 2.904 ns. The model gives
+2.189 ns and 2.621 ns, within 0.3% and 9.8%, so it takes the chain as 10%
+faster than the transistors do, and both call the read of this nominal cell
+correct.
+
+.. image:: sag_study.png
+
+7 Corners
 ---------
 
 The corners of the sign-off are listed below. In this kit's models fs is a
@@ -172,20 +358,87 @@ read stability and the highest bitline leakage.
      - 1.35 V
      - 125 C
 
-6 Plots
+8 Plots
 -------
 
-Both plots are drawn by doc/plots.py through ``make plots``, from an snm run at
-sf_hot (sample 1 of 40) and a retry run at tt.
+All plots are drawn by doc/plots.py and doc/model_plots.py through ``make
+plots`` (run at commit dd89cf8, 2026-12-24). The first shows the read latency and write margin
+of the block runs at each corner and supply, with the model's curves.
+
+.. image:: supply_curves.png
+
+The read butterfly of one mismatched cell at sf, 1.35 V, 125 C, with both
+bitlines held at the supply and the word line open (snm run, sample 1 of 40).
 
 .. image:: snm_butterfly.png
 
-The read butterfly of one mismatched cell at sf, 1.35 V, 125 C, with both
-bitlines held at the supply and the word line open.
+A write of FFFF to row 3 whose d15 falls as the first verify opens (retry
+run at tt). Column 15 mismatches, the long drive writes the final word with
+the word line held open until the match rails answer, and the next verify
+matches in every column before ack rises. The read that follows returns
+7FFF.
 
 .. image:: write_retry.png
 
-A write of FFFF to row 3 whose d15 falls as the first verify opens. Column 15
-mismatches, the long drive writes the final word with the word line held open
-until the match rails answer, and the next verify matches in every column
-before ack rises. The read that follows returns 7FFF.
+9 Layout
+--------
+
+One bit column is drawn by layout/column.tcl in Magic under the kit's logic
+rules. Its figures are listed below: the area, DRC and LVS from ``signoff run
+signoff/column.toml`` in the same sign-off, the pitches from
+layout/column.tcl, and the periphery height and the bitline wiring from the
+extraction of the redrawn column (design failures, section 10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Column width, the one pitch across
+     - 6.54 um
+   * - Cell row pitch
+     - 1.40 um
+   * - Periphery height below the array
+     - 28.4 um
+   * - Column area
+     - 364 um2
+   * - Bitline wiring, bl and blb
+     - 7.80 and 7.85 fF
+   * - DRC (KLayout and Magic), LVS
+     - clean, 160 devices and 26 ports matched
+
+The 16 cells are mirrored in pairs, with the precharge above them and the
+write driver and detector below in seven rows of shared-diffusion stacks. bl
+and blb are mirror images down to the detector's gates, so neither rail is
+favoured.
+
+.. image:: column_layout.png
+
+.. image:: column_periphery.png
+
+The pictures are drawn by doc/layout_png.py through ``make plots``.
+
+10 Self-test logic
+------------------
+
+sram_bist writes the checkerboard and its inverse through the handshake,
+reads both back and counts errors, with a watchdog on every request. Its
+figures from the same sign-off are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Failures of the logic bench around a behavioural macro
+     - 0
+   * - Outputs unknown after reset (Icarus)
+     - 0
+   * - Protocol cases missing their expected violation count
+     - 0 of 7
+   * - Setup slack, ss_n40C_1v35 at 50 MHz with a 5% derate
+     - 3.00 ns
+   * - Hold slack, ff_n40C_1v95 with a 5% derate
+     - 0.153 ns
+   * - Route violations
+     - 0

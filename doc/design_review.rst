@@ -239,8 +239,8 @@ The model's own cases are listed below, each with the run that covers it.
      - The fit is through 1.35, 1.65 and 1.95 V, and the model's read
        cycle is checked against one read cycle of the whole macro at the
        corner's own supply, which is none of the three at tt (1.8 V).
-     - model bench, row model_read_cycle, run by ``make plots`` at commit
-       dd89cf8 (2026-12-24): 2.89 to 4.49% over the five corners, worst at tt,
+     - model bench, row model_read_cycle, in the whole sign-off of commit
+       310c5bb (2026-12-24): 2.89 to 4.49% over the five corners, worst at tt,
        where the model gives 5.30 ns and the transistors 5.07 ns at 1.8 V.
    * - M2
      - An inverter chain sized at 1.8 V tt for the slowest cell meets a

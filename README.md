@@ -20,7 +20,7 @@ from -40 to 125 C with nothing to tune.
      |                 |     |    |    ^
  +---v----------+    +-v-----v----v----+-----------+
  | row decoder  |<---| controller (C-elements)     |
- | + WL drivers |--->| wl_en  pc_n  wen  op latch  |
+ | + WL drivers |--->| wl_en  pc_n  wen  op select |
  +--+-----------+row +--^--------^--------^--------+
     | wl[15:0]          | done   | match  | mismatch
  +--v---------------+ +-+--------+--------+--------+
@@ -34,65 +34,105 @@ from -40 to 125 C with nothing to tune.
 
 ## Results
 
-The figures below come from the whole sign-off, `signoff run
-signoff/sram16x16.toml` as `make test` runs it, on a clean clone of commit
-dce4ca8 (run of 2026-12-24, 41 minutes of simulation on six cores). Since then
-no circuit has changed, only the order of the benches, the retry bench's saved
-traces and the documents. Every block is simulated from its schematic with
-estimated wire loads. No block is drawn yet,
-so nothing is extracted. The worst figure over the row's corners is given.
+The figures below come from the whole sign-off as `.ci/run` runs it (`make
+test`: `signoff run signoff/column.toml`, then `signoff run
+signoff/sram16x16.toml`) on a clean clone of commit 310c5bb, run from
+2026-12-24 23:43 to 2026-12-25 00:46 UTC, 62.5 minutes on eight cores. The bit
+column is drawn, and every macro bench simulates its extraction. The decoder,
+completion trees, controller and the bitcell of the snm bench are simulated
+from their schematics. The model's figures come from the Python model, fitted
+at each corner from block runs of the same sign-off. The worst figure over the
+row's corners is given.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| function_typical | 512 bits | 512 | tt | schematic |
-| pattern | 512 bits | 512 | all five corners | schematic |
-| startup | pass | pass | all five corners | schematic |
-| read_latency | at most 40 ns | 22.1 ns | slow_cold | schematic |
-| opposite_read | 16 bits | 16 | fast_hot, 1.35 and 1.95 V | schematic |
-| write_margin | at least 100 ps | 6,364 ps | fast_hot | schematic |
-| write_margin_mismatch | at least 100 ps | 6,290 ps | fast_hot, 40 samples | schematic |
-| read_snm | at least 50 mV | 239.7 mV | sf_hot, 40 samples | schematic |
-| energy | at most 10 pJ | 11.0 pJ (missed) | tt | schematic |
-| model_read_cycle | within 15% | not built | | |
-| logic_bench, logic_reset | 0 | 0, 0 | RTL | Icarus |
-| logic setup, hold slack | at least 0 | 3.00 ns, 0.153 ns | slow and fast Liberty | OpenROAD |
-| logic_route | 0 violations | 0 | | OpenROAD |
-| read_cycle (goal) | at most 6 ns | 7.97 ns (missed) | tt | schematic |
-| standby (goal) | at most 200 nA | 40.8 nA | tt | schematic |
-| write_retry (own row) | pass | pass | tt, slow_cold, fast_hot | schematic |
-| read_hold (own row) | 16 bits | 16 | fast_hot, sf_hot | schematic |
-| drive_margin (own row) | at least 0 ps | 1,021 ps | fast_hot | schematic |
-| drive_margin_fs_cold (own row) | at least 0 ps | 2,612 ps | fs_cold, 40 samples | schematic |
-| write_margin_fs_cold (own row) | at least 100 ps | 17,907 ps | fs_cold, 40 samples | schematic |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| function_typical | 512 bits | 512 | tt |
+| pattern | 512 bits | 512 | all five corners |
+| startup | pass | pass | all five corners |
+| read_latency | at most 40 ns | 9.53 ns | slow_cold |
+| opposite_read | 16 bits | 16 | fast_hot, 1.35 and 1.95 V |
+| write_margin | at least 100 ps | 6,140 ps | fast_hot |
+| write_margin_mismatch | at least 100 ps | 6,051 ps | fast_hot, 40 samples |
+| read_snm | at least 50 mV | 239.5 mV | sf_hot, 40 samples |
+| energy | at most 10 pJ | 12.49 pJ (missed) | tt |
+| model_read_cycle | within 15% | 4.49% (model) | tt; 2.89% to 4.49% over five corners |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL |
+| logic setup, hold slack | at least 0 | 3.00 ns, 0.153 ns | slow and fast Liberty |
+| logic_route | 0 violations | 0 | |
+| read_cycle (goal) | at most 6 ns | 4.14 ns | tt |
+| standby (goal) | at most 200 nA | 35.6 nA | tt |
+| write_retry (own row) | pass | pass | tt, slow_cold, fast_hot |
+| slow_cell_retry (own row) | pass | pass | fs_cold |
+| fast_environment (own row) | pass | pass | slow_cold, fast_hot |
+| drive_margin (own row) | at least 0 ps | 979 ps | fast_hot |
+| drive_margin_fs_cold (own row) | at least 0 ps | 1,956 ps | fs_cold, 40 samples |
+| write_margin_fs_cold (own row) | at least 100 ps | 16,738 ps | fs_cold, 40 samples |
+| precharge_residue (own row) | at least 95% of vdd | 102.3% | slow_cold |
+| precharge_residue_mismatch (own row) | at least 95% of vdd | 102.3% | slow_cold, 40 samples |
+| read_hold (own row) | 16 bits | 16 | fast_hot, sf_hot |
+| model_sag_errors (own row) | 0 errors | 0 (model) | slow_cold, 1,000 accesses |
+| logic_protocol (own row) | 0 cases missed | 0 of 7 | RTL |
 
-The sign-off ends SIGNOFF OPEN: the energy row and the model row fail, and
-both are on the pending list (signoff/pending) with every other item not yet
-met or built. The datasheet is doc/datasheet.rst, and the CPU cost of the
-benches is in doc/cpu_budget.rst.
+signoff's table marks the rows simulated with the extracted column "met on the
+schematic", because cells around it (C-elements, kit gates) have no layout;
+each of those runs' netlists holds the extracted column. The column's own
+sign-off ends SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the
+column's write margin at tt, slow_cold and fast_hot, and the planted layout
+fault). The macro's ends SIGNOFF OPEN: the energy row fails, and it is the
+only row on the pending list (signoff/pending), beside the item that names the
+status signoff gives the extracted rows. All five planted faults are caught: a
+word line held low and the verify rails swapped in the controller (by
+write_margin), a short bit count in the self-test (by logic_bench), the read
+acknowledged as soon as it is selected (by model_sag_errors, 500 errors at
+slow_cold), and a missing bitline contact in the layout (by the column's sign-
+off). The datasheet is doc/datasheet.rst, the runs at the crossings of the
+ranges are in doc/crossings.rst, and the CPU cost is in doc/cpu_budget.rst.
 
 ## Use
 
 On a fresh machine, from the project's root, this builds everything and runs
-the macro at the typical corner (1.8 V, tt, 27 C), printing its figures:
+a flipping write and its read at the typical corner (1.8 V, tt, 27 C), the
+access bench's first two accesses, and prints their latency, cycle and energy
+as a short table. The run took 2 min 38 s on one core (2026-12-24).
 
 ```
 make typical
 ```
 
-This runs the tests, the whole sign-off and prints the pending list:
+This runs the unit tests, both sign-offs whole (the drawn column, then the
+macro) and prints the pending list. It took 62.5 minutes on eight cores.
 
 ```
 make test
 ```
 
-Both need `signoff`, the project's sign-off tool, which is installed on the
-machine and is not part of this repository. Only SIGNOFF PASS on the last line
-of its output is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list.
+Other targets are listed below.
 
-The build needs ngspice 45 with d_cosim, xschem with the SKY130 kit under
-$PDK_ROOT, Icarus Verilog and Python 3 with pytest and NumPy. `.ci/run`
-checks and installs these, then calls `make all` and `make test`.
+| Target | What it runs |
+|---|---|
+| `make all` | schematic netlists, cosimulation and logic bench builds, the column layout |
+| `make pattern CORNER=slow_cold` | the pattern bench at one corner, about 25 CPU minutes |
+| `make energy-split` | the access bench at tt, then its energy split by block and its edge chain |
+| `make crossings` | the shortest benches at the crossings of the supply and temperature ranges |
+| `make snm300` | the read static noise margin at sf_hot with 300 samples |
+| `make sag` | the model's 10,000-access supply-sag study at tt and slow_cold, with its transistor point |
+| `make plots` | the datasheet's plots and layout pictures (after `make sag`) |
+| `make logic-flow` | sram_bist through the kit's OpenROAD flow, with its slack and violations |
+| `make schematics` | the leaf schematics and symbols, redrawn by their generators |
+
+All of these need `signoff`, the project's sign-off tool, which is installed
+on the machine and is not part of this repository. Only SIGNOFF PASS on the
+last line of its output is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
+
+`.ci/run` first checks that each tool it uses is on the PATH (ngspice 45,
+xschem, iverilog, vvp, magic, netgen, klayout, openroad, yosys, signoff,
+python3, make, rsync and patch), that PDK_ROOT and FLOW_HOME name folders, and
+that the kit's xschem and Magic set-up files, its standard-cell library and the
+flow's Makefile are there. It stops with the name of whatever is missing. It
+then installs the pinned Python packages of requirements.txt (pytest, NumPy,
+Matplotlib, KLayout) with pip, and runs `make all` and `make test`. Nothing
+else is installed.
 
 ## Files
 
@@ -100,10 +140,16 @@ The sources are laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics (bitcell, precharge, write driver, detector, C-elements) and draw.py, which types them out |
+| layout/ | column.tcl, the Magic script that draws the bit column |
+| xschem/ | leaf schematics and symbols (bitcell, precharge, write driver, detector, C-elements) and leaves.py, symbols.py and sheet.py, which generate them |
 | spice/ | hand-written levels: gates, decoder, column, completion trees, controller, top level |
 | rtl/ | sram_bist, the synthesisable self-test |
-| benches/ | ngspice decks, their cosimulated environments and the logic bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures and CPU budget |
-| tests/ | unit tests of the project's own measurement scripts |
+| benches/ | ngspice decks, their cosimulated environments, the logic bench and the sag study's configuration |
+| model/ | the Python model: alpha-power phases, block decks, the macro's phases, its bench and the supply-sag study |
+| flow/ | the OpenROAD flow set-up of sram_bist and the parser of its slack and violations |
+| signoff/ | the sign-off configurations of the macro and of the drawn column, the locked limits and the pending list |
+| doc/ | datasheet, design review, design failures, crossings, CPU budget, and the scripts that draw the plots |
+| tests/ | unit tests of the project's own scripts and model |
+| tests/cases/ | the inputs of those tests, written for them: block run logs, flow reports, waveform files |
+| tests/faults/ | the planted faults, each a patch that the sign-off applies to a copy |
+| .ci/ | run, the CI script |
