@@ -24,7 +24,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from model import blocks  # noqa: E402
-from model.bench import SUPPLIES  # noqa: E402
+from model.blocks import SUPPLIES, supply_tag  # noqa: E402
 from model.macro import Macro, settled, span_ns  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot", "fs_cold", "sf_hot"]
@@ -34,7 +34,7 @@ def corner_runs(folder):
     """Column and tree edges of one model run folder, by supply."""
     column, tree = {}, {}
     for vdd in SUPPLIES:
-        tag = f"{vdd:.2f}".replace(".", "v")
+        tag = supply_tag(vdd)
         column[vdd] = blocks.measures((folder / f"column_{tag}.log").read_text(), blocks.COLUMN_EDGES)
         tree[vdd] = blocks.measures((folder / f"tree_{tag}.log").read_text(), blocks.TREE_EDGES)
     return column, tree

@@ -16,10 +16,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks, sag
-from model.macro import Macro
-
-# The supply range of the specification and its middle
-SUPPLIES = (1.35, 1.65, 1.95)
+from model.blocks import block_runs
+from model.macro import Macro, error_pct, span_ns
 
 # Short sag run of the bench; make sag runs the long one
 SAG_ACCESSES = 1000
@@ -33,33 +31,10 @@ def environment():
         sys.exit(f"model bench: signoff's environment is incomplete: {error}")
 
 
-def block_runs(folder, header, netlist, supplies=SUPPLIES):
-    """Column and tree edges at each supply."""
-    column, tree = {}, {}
-    for vdd in supplies:
-        tag = f"{vdd:.2f}".replace(".", "v")
-        column[vdd] = blocks.run(blocks.column_deck(header, netlist, vdd), folder, f"column_{tag}",
-                                 blocks.COLUMN_EDGES, blocks.COLUMN_OPTIONAL)
-        tree[vdd] = blocks.run(blocks.tree_deck(header, netlist, vdd), folder, f"tree_{tag}",
-                               blocks.TREE_EDGES)
-    return column, tree
-
-
 def transistor_read_cycle(folder, header, netlist, vdd):
     """Read latency plus return phase of one read of the whole macro, in ns."""
     edges = blocks.run(blocks.read_deck(header, netlist, vdd), folder, "macro_read", blocks.READ_EDGES)
-    latency = (edges["t_ack"] - edges["t_req"]) * 1e9
-    back = (edges["t_ackf"] - edges["t_reqf"]) * 1e9
-    if not (latency > 0 and back > 0):
-        raise ValueError(f"macro read edges out of order: {edges}")
-    return latency + back
-
-
-def error_pct(model, transistors):
-    """Absolute difference in per cent of the transistors' figure."""
-    if not transistors > 0:
-        raise ValueError(f"transistor figure {transistors} is not positive")
-    return abs(model - transistors) / transistors * 100
+    return span_ns(edges, "t_req", "t_ack") + span_ns(edges, "t_reqf", "t_ackf")
 
 
 def main():

@@ -19,6 +19,14 @@ BENCHES = ROOT / "benches"
 # As in the column and access benches: a 200 ps step, trtol=1, gear
 ANALYSIS = ".option method=gear trtol=1 klu"
 
+# The supply range of the specification and its middle
+SUPPLIES = (1.35, 1.65, 1.95)
+
+
+def supply_tag(vdd):
+    """A supply as it appears in a run's name: 1v35."""
+    return f"{vdd:.2f}".replace(".", "v")
+
 
 # ------------------------------------------------------------------------------
 # Deck text
@@ -296,3 +304,14 @@ def run(deck_text, folder, name, names, optional=()):
     if result.returncode != 0:
         raise RuntimeError(f"{name}: ngspice exited with {result.returncode}, see {log}")
     return measures(log.read_text(), names, optional)
+
+
+def block_runs(folder, header, netlist, supplies=SUPPLIES):
+    """Column and tree edges at each supply."""
+    column, tree = {}, {}
+    for vdd in supplies:
+        tag = supply_tag(vdd)
+        column[vdd] = run(column_deck(header, netlist, vdd), folder, f"column_{tag}",
+                          COLUMN_EDGES, COLUMN_OPTIONAL)
+        tree[vdd] = run(tree_deck(header, netlist, vdd), folder, f"tree_{tag}", TREE_EDGES)
+    return column, tree

@@ -52,6 +52,13 @@ def span_ns(edges, start, stop):
     return delay
 
 
+def error_pct(model, transistors):
+    """Absolute difference in per cent of the transistors' figure."""
+    if not transistors > 0:
+        raise ValueError(f"transistor figure {transistors} is not positive")
+    return abs(model - transistors) / transistors * 100
+
+
 def settled(edges):
     """The written cell settles when both of its nodes are within 10% of their rails."""
     q_high, qb_low = edges.get("t_q_high"), edges.get("t_qb_low")

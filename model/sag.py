@@ -25,7 +25,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks
 from model.alpha import fit
-from model.macro import Macro, settled, span_ns
+from model.blocks import SUPPLIES, block_runs, supply_tag
+from model.macro import Macro, error_pct, span_ns
 
 HIGH, LOW = 1.95, 1.35
 ACCESSES = 10_000
@@ -102,12 +103,12 @@ def mismatch_header(header_path, folder, seed):
 def slowest_cell(folder, header, netlist, supplies):
     """Mean plus three sigma of the sense and flip times of the mismatch samples."""
     sense, flip = [], []
+    headers = {seed: mismatch_header(header, folder, seed) for seed in range(1, SAMPLES + 1)}
     for vdd in supplies:
         senses, flips = [], []
-        for seed in range(1, SAMPLES + 1):
-            tag = f"{vdd:.2f}".replace(".", "v")
-            edges = blocks.run(blocks.column_deck(mismatch_header(header, folder, seed), netlist, vdd),
-                               folder, f"column_{tag}_seed{seed}", blocks.COLUMN_EDGES, blocks.COLUMN_OPTIONAL)
+        for seed, seed_header in headers.items():
+            edges = blocks.run(blocks.column_deck(seed_header, netlist, vdd), folder,
+                               f"column_{supply_tag(vdd)}_seed{seed}", blocks.COLUMN_EDGES, blocks.COLUMN_OPTIONAL)
             senses.append(span_ns(edges, "t_wlr", "t_doner"))
             flips.append(span_ns(edges, "t_wl1", "t_flip"))
         for values, points in ((senses, sense), (flips, flip)):
@@ -139,12 +140,11 @@ def point(folder, header, netlist, macro, stage, vdd=LOW):
     model_chain = CHAIN_STAGES_READ * stage.delay(vdd)
     print(f"point at {vdd} V, model: detector {macro.sense(vdd):.3f} ns, chain {model_chain:.3f} ns, "
           f"chain-timed read {'correct' if model_chain >= macro.sense(vdd) else 'wrong'}")
-    print(f"point_sense_error_pct = {abs(macro.sense(vdd) - sense) / sense * 100:.2f}")
-    print(f"point_chain_error_pct = {abs(model_chain - chain) / chain * 100:.2f}")
+    print(f"point_sense_error_pct = {error_pct(macro.sense(vdd), sense):.2f}")
+    print(f"point_chain_error_pct = {error_pct(model_chain, chain):.2f}")
 
 
 def main():
-    from model.bench import SUPPLIES, block_runs
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -152,7 +152,7 @@ def main():
         column, tree = block_runs(folder, header, netlist)
         macro = Macro(column, tree)
         chain = {vdd: blocks.run(blocks.chain_deck(header, netlist, vdd, STAGE_RUN_LENGTH), folder,
-                                 f"chain_{vdd:.2f}".replace(".", "v"), blocks.CHAIN_EDGES)
+                                 f"chain_{supply_tag(vdd)}", blocks.CHAIN_EDGES)
                  for vdd in SUPPLIES}
         stage = fit("stage", [(v, span_ns(e, "t_in", "t_out") / STAGE_RUN_LENGTH) for v, e in chain.items()])
         sense, flip = slowest_cell(folder, header, netlist, SUPPLIES)
