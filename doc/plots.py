@@ -64,39 +64,31 @@ def butterfly(folder):
 
 
 # ------------------------------------------------------------------------------
-# Write with retry
+# Stacked traces
 # ------------------------------------------------------------------------------
+
+def stacked(path, names, title, height, out):
+    """One panel a trace of a wrdata file, sharing the time axis."""
+    time, traces = columns(path, len(names))
+    figure, axes = plt.subplots(len(names), 1, figsize=(6, height), dpi=100, sharex=True)
+    for axis, name, trace in zip(axes, names, traces):
+        axis.plot(time * 1e9, trace, linewidth=1)
+        axis.set_ylabel(name, rotation=0, ha="right", fontsize=7)
+        axis.set_yticks([])
+    axes[0].set_title(title, fontsize=8)
+    axes[-1].set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(HERE / out)
+
 
 def retry(folder):
-    names = ["req", "ack", "wl3", "verify", "mismatch", "match", "long drive"]
-    time, traces = columns(folder / "retry_wave.dat", len(names))
-    figure, axes = plt.subplots(len(names), 1, figsize=(6, 5), dpi=100, sharex=True)
-    for axis, name, trace in zip(axes, names, traces):
-        axis.plot(time * 1e9, trace, linewidth=1)
-        axis.set_ylabel(name, rotation=0, ha="right", fontsize=7)
-        axis.set_yticks([])
-    axes[0].set_title(f"Write retried after a one-column mismatch, {folder.name}", fontsize=8)
-    axes[-1].set_xlabel("time (ns)")
-    figure.tight_layout()
-    figure.savefig(HERE / "write_retry.png")
+    stacked(folder / "retry_wave.dat", ["req", "ack", "wl3", "verify", "mismatch", "match", "long drive"],
+            f"Write retried after a one-column mismatch, {folder.name}", 5, "write_retry.png")
 
-
-# ------------------------------------------------------------------------------
-# Timing diagram
-# ------------------------------------------------------------------------------
 
 def timing(folder):
-    names = ["req", "we", "pc_n", "wl3", "ack", "d0", "q0"]
-    time, traces = columns(folder / "typical_wave.dat", len(names))
-    figure, axes = plt.subplots(len(names), 1, figsize=(6, 4.5), dpi=100, sharex=True)
-    for axis, name, trace in zip(axes, names, traces):
-        axis.plot(time * 1e9, trace, linewidth=1)
-        axis.set_ylabel(name, rotation=0, ha="right", fontsize=7)
-        axis.set_yticks([])
-    axes[0].set_title(f"A write of FFFF to row 3 and its read, {folder.name}", fontsize=8)
-    axes[-1].set_xlabel("time (ns)")
-    figure.tight_layout()
-    figure.savefig(HERE / "timing.png")
+    stacked(folder / "typical_wave.dat", ["req", "we", "pc_n", "wl3", "ack", "d0", "q0"],
+            f"A write of FFFF to row 3 and its read, {folder.name}", 4.5, "timing.png")
 
 
 if __name__ == "__main__":
