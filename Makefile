@@ -50,21 +50,10 @@ build/rtl/pattern_cosim.vvp: $(RTL) benches/pattern_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL) benches/pattern_cosim.sv
 
-build/rtl/access_cosim.vvp: benches/access_cosim.sv
+# The hand-written environments share the macro's pins.
+build/rtl/%_cosim.vvp: benches/%_cosim.sv benches/macro_pins.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
-
-build/rtl/startup_cosim.vvp: benches/startup_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
-
-build/rtl/retry_cosim.vvp: benches/retry_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
-
-build/rtl/opposite_cosim.vvp: benches/opposite_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -I benches -o $@ $<
 
 # Logic bench
 # sram_bist around a behavioural macro in Icarus, printing its failures and

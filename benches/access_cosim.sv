@@ -18,17 +18,11 @@ module access_cosim (
   // When an access's inputs and req follow the previous ack
   typedef enum logic [1:0] {AT_ACK, AFTER_RETURN, WITH_ACK_FALL, WITH_REQ} timing_t;
 
-  logic        reset = 1'b1;
-  logic        req   = 1'b0;
-  logic        we    = 1'b0;
-  logic [3:0]  a     = 4'd0;
-  logic [15:0] d     = 16'h0000;
+  `include "macro_pins.svh"
+
   logic        done  = 1'b0;
   logic [6:0]  bits_correct = 7'd0;
   logic [1:0]  fast_ok = 2'b00;
-
-  logic        ack;
-  logic [15:0] q;
 
   // ----------------------------------------------------------------------------
   // Sequence
@@ -50,9 +44,6 @@ module access_cosim (
                                        16'hA5A5, 16'hA5A5, 16'h3C3C, 16'h3C3C};
   timing_t     op_timing [ACCESSES] = '{AT_ACK, AT_ACK, AFTER_RETURN, AT_ACK, AT_ACK, AT_ACK,
                                         WITH_ACK_FALL, AT_ACK, WITH_REQ, AT_ACK};
-
-  assign ack = ~macro_out[16];
-  assign q   = ~macro_out[15:0];
 
   initial begin
     #5 reset = 1'b0;
@@ -89,9 +80,6 @@ module access_cosim (
     done = 1'b1;
   end
 
-  // The reset bit leaves inverted, because ngspice holds every d_cosim output
-  // low at the operating point and reset must be high there.
-  assign macro_in = {~reset, req, we, a, d};
-  assign result   = {done, fast_ok, bits_correct};
+  assign result = {done, fast_ok, bits_correct};
 
 endmodule

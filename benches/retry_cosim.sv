@@ -13,20 +13,15 @@ module retry_cosim (
   output logic [5:0]  result
 );
 
-  logic        reset = 1'b1;
-  logic        req   = 1'b0;
-  logic        we    = 1'b0;
-  logic [3:0]  a     = 4'd0;
-  logic [15:0] d     = 16'h0000;
+  `include "macro_pins.svh"
+
   logic        done  = 1'b0;
   logic [4:0]  bits_correct = 5'd0;
 
-  logic        verify, ack;
-  logic [15:0] q;
+  // Verify enable, probed on the macro's node
+  logic        verify;
 
   assign verify = macro_out[17];
-  assign ack    = ~macro_out[16];
-  assign q      = ~macro_out[15:0];
 
   // ----------------------------------------------------------------------------
   // Sequence
@@ -56,9 +51,6 @@ module retry_cosim (
     done = 1'b1;
   end
 
-  // The reset bit leaves inverted, because ngspice holds every d_cosim output
-  // low at the operating point and reset must be high there.
-  assign macro_in = {~reset, req, we, a, d};
-  assign result   = {done, bits_correct};
+  assign result = {done, bits_correct};
 
 endmodule

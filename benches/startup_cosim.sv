@@ -16,20 +16,11 @@ module startup_cosim (
   localparam logic [3:0]  ROW  = 4'd9;
   localparam logic [15:0] WORD = 16'hA5A5;
 
-  logic        reset = 1'b1;
-  logic        req   = 1'b0;
-  logic        we    = 1'b0;
-  logic [3:0]  a     = 4'd0;
-  logic [15:0] d     = 16'h0000;
+  `include "macro_pins.svh"
+
   logic        done  = 1'b0;
   logic        idle  = 1'b0;
   logic        match = 1'b0;
-
-  logic        ack;
-  logic [15:0] q;
-
-  assign ack = ~macro_out[16];
-  assign q   = ~macro_out[15:0];
 
   // ----------------------------------------------------------------------------
   // Sequence
@@ -56,9 +47,6 @@ module startup_cosim (
     done = 1'b1;
   end
 
-  // The reset bit leaves inverted, because ngspice holds every d_cosim output
-  // low at the operating point and reset must be high there.
-  assign macro_in = {~reset, req, we, a, d};
-  assign result   = {done, idle, match};
+  assign result = {done, idle, match};
 
 endmodule
