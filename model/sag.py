@@ -93,7 +93,11 @@ def stages_needed(slowest, stage, vdd=1.8):
 def mismatch_header(header_path, folder, seed):
     """signoff's header with mismatch switched on under its own seed."""
     text = Path(header_path).read_text()
-    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    switch = ".param MC_MM_SWITCH=0"
+    if switch not in text:
+        # Without the switch every sample would be the nominal column
+        raise ValueError(f"{header_path}: no '{switch}' line, so mismatch cannot be switched on")
+    text = text.replace(switch, ".param MC_MM_SWITCH=1")
     lines = [line for line in text.splitlines() if not line.lower().startswith(".option seed")]
     path = Path(folder) / f"header_seed{seed}.spice"
     path.write_text("\n".join(lines + [f".option seed={seed}"]) + "\n")

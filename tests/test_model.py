@@ -131,6 +131,21 @@ def test_profile_falls_and_returns():
     assert all(a >= b for a, b in zip(supplies[:5000], supplies[1:5000]))
 
 
+def test_mismatch_header_switches_on_with_its_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = sag.mismatch_header(header, tmp_path, 7).read_text()
+    assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert text.lower().count(".option seed") == 1 and ".option seed=7" in text
+
+
+def test_mismatch_header_without_its_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n.temp 27\n")
+    with pytest.raises(ValueError, match="MC_MM_SWITCH"):
+        sag.mismatch_header(header, tmp_path, 7)
+
+
 def test_chain_errors_where_the_cell_is_slower():
     stage = Phase("stage", 0.05, 0.3, 1.2)
     cell = Phase("cell", 0.05, 0.8, 2.0)
