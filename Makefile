@@ -13,7 +13,7 @@ CONFIG   := signoff/sram16x16.toml
 # Each whole-macro ngspice run holds about 3 GB, so at most six run at once.
 JOBS     := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all netlists rtl layout schematics logic-bench logic-flow typical pattern sag energy-split crossings snm300 plots test clean
+.PHONY: all netlists rtl layout logic-bench logic-flow typical pattern sag energy-split crossings snm300 plots test clean
 
 all: netlists rtl layout
 
@@ -111,16 +111,18 @@ plots: all
 	python3 doc/layout_png.py build/layout/column.gds doc
 
 # Energy split
-# The access bench at tt, then the same two accesses with every block of the
-# macro on its own supply, printed as the energy split and the edge chain.
+# The access bench at tt, then its own deck again with every block of the
+# macro on its own supply, printed as a table beside the bench's figures. An
+# exit code of 1 from signoff sim is a missed row, which still leaves the run.
 SPLIT := build/split
 
 energy-split: all
 	rm -rf $(SPLIT)
-	signoff sim $(CONFIG) access --corner tt --out $(SPLIT)/access
-	python3 benches/energy_split.py $(SPLIT)/access/spec/access/tt $(SPLIT)/access/spec/access/tt $(SPLIT)/deck
+	signoff sim $(CONFIG) access --corner tt --out $(SPLIT)/access; test $$? -le 1
+	python3 benches/energy_split.py $(SPLIT)/access/spec/access/tt $(SPLIT)/deck
+	cp $(SPLIT)/access/spice/.spiceinit $(SPLIT)/deck/
 	cd $(SPLIT)/deck && ngspice -b run.sp > run.log
-	python3 benches/energy_tables.py $(SPLIT)/deck/run.log
+	python3 benches/energy_tables.py $(SPLIT)/deck/run.log $(SPLIT)/access/spec/access/tt/run.log
 
 # Supply sag
 # The model's study at tt and slow_cold: block runs and mismatch samples of
@@ -163,12 +165,6 @@ test: all
 	  signoff run -j $(JOBS) $(CONFIG); macro=$$?; \
 	  echo; echo "signoff/pending:"; cat signoff/pending; \
 	  [ $$column -eq 0 ] && [ $$macro -eq 0 ]
-
-# Leaf schematics
-# The leaves and their symbols are drawn by the scripts beside them.
-schematics:
-	python3 xschem/leaves.py
-	python3 xschem/symbols.py
 
 clean:
 	rm -rf build

@@ -57,7 +57,7 @@ adone [env_done] [done] to_count
 .tran 200p 600n
 
 .control
-save req ack we drive_a3 vdd_macro i(vmacro) xdut.xctl.vlr xdut.pc_n xdut.wl3 d0 q0 done
+save req ack we drive_a3 vdd_macro i(vmacro) xdut.xctl.verify_loop_request xdut.pc_n xdut.wl3 d0 q0 done
 * At 80% of done's edge, as a3 passes 80% of vdd
 stop when v(done) > 0.8
 run

@@ -19,7 +19,7 @@ meas tran t_req2  when v(req)=$&half rise=2
 meas tran t_ack2  when v(ack)=$&half rise=2
 meas tran t_req2f when v(req)=$&half fall=2
 meas tran t_ack2f when v(ack)=$&half fall=2
-meas tran t_drive when v(xdut.xctl.vlr)=$&half rise=1
+meas tran t_drive when v(xdut.xctl.verify_loop_request)=$&half rise=1
 
 * Figures
 * The cycle is the latency plus the return phase, req falling to ack

@@ -6,119 +6,7 @@
 
 .param vdd=1.8
 
-* ------------------------------------------------------------------------------
-* Column with its control
-* ------------------------------------------------------------------------------
-* The controller sees this one column directly, with no completion tree, so
-* its acknowledge is the earliest the macro can give.
-
-.include ../spice/gates.spice
-.include ../spice/decoder.spice
-.include ../spice/column.spice
-.include ../spice/controller.spice
-
-vcol vdd_col 0 {vdd}
-venv vdd_env 0 {vdd}
-
-xctl reset req we ack done mt mf row pc_n wl_en wen verify vdd_col 0 controller
-xdec a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12
-+ wl13 wl14 wl15 row vdd_col 0 decoder
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc_n wen verify d q done mt mf vdd_col 0 column
-
-* ------------------------------------------------------------------------------
-* Other fifteen columns
-* ------------------------------------------------------------------------------
-* The gates that the other columns hang on the control lines, with the sizes
-* and junctions of the precharge, write driver and detector schematics. In each
-* pair one side stands for a device whose channel is on near ground and the
-* other for one held high, as in a column during an access. Only row 3 opens in
-* this bench, so only its word line carries the other cells.
-*
-* Each copy also carries one column's own wire, the sum of every extracted
-* capacitor on the net in build/extracted/column.spice. Redo these four values
-* when the column layout changes.
-
-.subckt column_gates wl pc_n wen verify vdd vss
-xal vss wl     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xar vdd wl     vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xpl vdd pc_n   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
-xpr vdd pc_n   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
-xpe vdd pc_n   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xwn vss wen    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xwp vdd wen    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xwl vss wen    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 nrd=0.290 nrs=0.290
-xwr vdd wen    vdd vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 nrd=0.290 nrs=0.290
-xvt vss verify vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xvf vdd verify vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xut vdd verify vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xuf vdd verify vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-cwl  wl     vss 2.3f
-cpc  pc_n   vss 0.95f
-cwen wen    vss 5.5f
-cver verify vss 3.3f
-.ends
-
-xg1  wl3 pc_n wen verify vdd_col 0 column_gates
-xg2  wl3 pc_n wen verify vdd_col 0 column_gates
-xg3  wl3 pc_n wen verify vdd_col 0 column_gates
-xg4  wl3 pc_n wen verify vdd_col 0 column_gates
-xg5  wl3 pc_n wen verify vdd_col 0 column_gates
-xg6  wl3 pc_n wen verify vdd_col 0 column_gates
-xg7  wl3 pc_n wen verify vdd_col 0 column_gates
-xg8  wl3 pc_n wen verify vdd_col 0 column_gates
-xg9  wl3 pc_n wen verify vdd_col 0 column_gates
-xg10 wl3 pc_n wen verify vdd_col 0 column_gates
-xg11 wl3 pc_n wen verify vdd_col 0 column_gates
-xg12 wl3 pc_n wen verify vdd_col 0 column_gates
-xg13 wl3 pc_n wen verify vdd_col 0 column_gates
-xg14 wl3 pc_n wen verify vdd_col 0 column_gates
-xg15 wl3 pc_n wen verify vdd_col 0 column_gates
-
-* Control wires across all 16 columns, as in the macro netlist
-
-cpc  pc_n   0 8f
-cwen wen    0 8f
-cver verify 0 8f
-cwle wl_en  0 6f
-
-* Every cell starts holding 0, so the write of 1 to row 3 flips its cell.
-
-.ic v(xcol.xc0_q)=0 v(xcol.xc0_qb)={vdd} v(xcol.xc1_q)=0 v(xcol.xc1_qb)={vdd} v(xcol.xc2_q)=0 v(xcol.xc2_qb)={vdd} v(xcol.xc3_q)=0 v(xcol.xc3_qb)={vdd}
-.ic v(xcol.xc4_q)=0 v(xcol.xc4_qb)={vdd} v(xcol.xc5_q)=0 v(xcol.xc5_qb)={vdd} v(xcol.xc6_q)=0 v(xcol.xc6_qb)={vdd} v(xcol.xc7_q)=0 v(xcol.xc7_qb)={vdd}
-.ic v(xcol.xc8_q)=0 v(xcol.xc8_qb)={vdd} v(xcol.xc9_q)=0 v(xcol.xc9_qb)={vdd} v(xcol.xc10_q)=0 v(xcol.xc10_qb)={vdd} v(xcol.xc11_q)=0 v(xcol.xc11_qb)={vdd}
-.ic v(xcol.xc12_q)=0 v(xcol.xc12_qb)={vdd} v(xcol.xc13_q)=0 v(xcol.xc13_qb)={vdd} v(xcol.xc14_q)=0 v(xcol.xc14_qb)={vdd} v(xcol.xc15_q)=0 v(xcol.xc15_qb)={vdd}
-
-* ------------------------------------------------------------------------------
-* Stimulus
-* ------------------------------------------------------------------------------
-* Reset, then a write of 1 to row 3 and at once a read of the same row. Sources
-* with 100 ps edges feed kit buffers. req falls at ack and rises again as soon
-* as ack falls, and we goes low at the write's ack, which the handshake allows.
-
-vreset s_reset 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
-vhold  s_hold  0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
-vd     s_d     0 {vdd}
-va0    s_a0    0 {vdd}
-va1    s_a1    0 {vdd}
-va2    s_a2    0 0
-va3    s_a3    0 0
-
-xbuf_reset s_reset 0 0 vdd_env vdd_env reset sky130_fd_sc_hd__buf_2
-xbuf_hold  s_hold  0 0 vdd_env vdd_env hold  sky130_fd_sc_hd__buf_2
-xbuf_d     s_d     0 0 vdd_env vdd_env d     sky130_fd_sc_hd__buf_2
-xbuf_a0    s_a0    0 0 vdd_env vdd_env a0    sky130_fd_sc_hd__buf_2
-xbuf_a1    s_a1    0 0 vdd_env vdd_env a1    sky130_fd_sc_hd__buf_2
-xbuf_a2    s_a2    0 0 vdd_env vdd_env a2    sky130_fd_sc_hd__buf_2
-xbuf_a3    s_a3    0 0 vdd_env vdd_env a3    sky130_fd_sc_hd__buf_2
-
-xreq   hold ack 0 0 vdd_env vdd_env req sky130_fd_sc_hd__nor2_2
-xset   reset 0 0 vdd_env vdd_env set_n sky130_fd_sc_hd__inv_1
-xwe    ack 0 set_n 0 0 vdd_env vdd_env s_we sky130_fd_sc_hd__dfstp_1
-xbuf_we s_we 0 0 vdd_env vdd_env we sky130_fd_sc_hd__buf_2
-
-xinv_ack ack 0 0 vdd_env vdd_env ack_n sky130_fd_sc_hd__inv_1
-xinv_q   q   0 0 vdd_env vdd_env q_n   sky130_fd_sc_hd__inv_1
+.include column_circuit.inc
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -152,7 +40,7 @@ set cell_q    = xcol.xc3_q
 set cell_qb   = xcol.xc3_qb
 set bitline   = xcol.bl
 set bitline_b = xcol.blb
-save ack wl3 vdd_col $cell_q $cell_qb $bitline $bitline_b
+save ack wl3 wen vdd_col $cell_q $cell_qb $bitline $bitline_b
 
 * Write
 stop when v(ack) > 1.2
@@ -165,17 +53,34 @@ let half = top / 2
 let high = 0.9 * top
 let low = 0.1 * top
 let t_ack = -1
-let t_close = -1
+let t_open = -1
+let t_wl_close = -1
+let t_wen_close = -1
 let t_flip = -1
 let t_q_high = -1
 let t_qb_low = -1
 let t_verify = -1
-meas tran t_ack    when v(ack)=$&half rise=1
-meas tran t_close  when v(wl3)=$&half fall=1
-meas tran t_flip   when v($cell_q)=$&half rise=1
-meas tran t_q_high when v($cell_q)=$&high rise=last
-meas tran t_qb_low when v($cell_qb)=$&low fall=last
-meas tran t_verify when v(wl3)=$&low rise=2
+meas tran t_ack      when v(ack)=$&half rise=1
+meas tran t_open     when v(wl3)=$&half rise=1
+meas tran t_wl_close when v(wl3)=$&half fall=1
+meas tran t_flip     when v($cell_q)=$&half rise=1
+meas tran t_q_high   when v($cell_q)=$&high rise=last
+meas tran t_qb_low   when v($cell_qb)=$&low fall=last
+meas tran t_verify   when v(wl3)=$&low rise=2
+if t_open > 0
+  meas tran t_wen_close when v(wen)=$&half fall=1 td=$&t_open
+end
+
+* Drive close
+* The earlier of the word line and wen falling through half supply. wen
+* holds until the row has closed, so the word line ended the drive at all
+* five corners, 0.8 to 2.6 ns ahead of wen.
+let t_close = t_wl_close
+if t_wen_close > 0
+  if t_close < 0 | t_wen_close < t_close
+    let t_close = t_wen_close
+  end
+end
 
 * Write figures
 * A write never acknowledged, or a cell that never flipped, prints a
@@ -193,13 +98,15 @@ if t_close > 0 & t_flip > 0
   let drive_margin_ps = (t_close - t_flip) * 1e12
 end
 
-* Next word line
-* Resume to the fall of ack, then to the next rise of the word line through
-* 10% of vdd, the last edge that a figure takes, and end the run there. A
-* stop moves the time points after it, so the stop at the fall of ack is kept
-* and t_next keeps its points. A word line still open there first closes, so
-* the stop falls on the rise that t_next measures. A resume after the end of
-* the run would start it again, so each one waits on the stop before it.
+* Read after the write
+* Resume to the fall of ack, to the next rise of the word line through 10%
+* of vdd, which t_next measures, and on to the close of that read's word
+* line, the last edge that a figure takes, and end the run there. A stop
+* moves the time points after it, so the stops at the fall of ack and at
+* t_next are kept and the figures before them keep their points. A word line
+* still open at the fall of ack first closes, so the stop falls on the rise
+* that t_next measures. A resume after the end of the run would start it
+* again, so each one waits on the stop before it.
 if t_ack > 0
   delete all
   stop when v(ack) < 0.6
@@ -216,6 +123,13 @@ if t_ack > 0
     if v(wl3)[last] < low
       stop when v(wl3) > $&low
       resume
+      delete all
+      let last = length(time) - 1
+      if v(wl3)[last] > low
+        stop when v(wl3) < $&low
+        resume
+        delete all
+      end
     end
   end
 end

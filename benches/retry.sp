@@ -91,19 +91,19 @@ acount [env_done env_bits4 env_bits3 env_bits2 env_bits1 env_bits0]
 .tran 200p 600n
 
 .control
-save req ack vdd_macro xdut.xctl.rdl xdut.wl3 xdut.verify xdut.match xdut.mismatch
-save xdut.xctl.araw xdut.xctl.dla done bits4 bits3 bits2 bits1 bits0
+save req ack vdd_macro xdut.xctl.long_drive xdut.wl3 xdut.verify xdut.match xdut.mismatch
+save xdut.xctl.array_ack xdut.xctl.long_match done bits4 bits3 bits2 bits1 bits0
 stop when v(done) > 0.5
 run
 rusage all
-wrdata retry_wave.dat v(req) v(ack) v(xdut.wl3) v(xdut.verify) v(xdut.mismatch) v(xdut.match) v(xdut.xctl.rdl)
+wrdata retry_wave.dat v(req) v(ack) v(xdut.wl3) v(xdut.verify) v(xdut.mismatch) v(xdut.match) v(xdut.xctl.long_drive)
 
 * Figures
 * The long drive runs only after a mismatch. A write that never finished
 * leaves done low and counts no bit.
 let last = length(time) - 1
 let half = v(vdd_macro)[0] / 2
-meas tran rdl_peak max v(xdut.xctl.rdl)
+meas tran rdl_peak max v(xdut.xctl.long_drive)
 let long_drives = 0
 if rdl_peak > half
   let long_drives = 1
@@ -131,8 +131,8 @@ if ok > 0.5
   meas tran t_close1 when v(xdut.wl3)=$&half fall=1
   meas tran t_open3  when v(xdut.wl3)=$&half rise=3
   meas tran t_close3 when v(xdut.wl3)=$&half fall=3
-  meas tran t_dla    when v(xdut.xctl.dla)=$&half rise=1
-  meas tran t_araw3  when v(xdut.xctl.araw)=$&half rise=1 td=$&t_open3
+  meas tran t_dla    when v(xdut.xctl.long_match)=$&half rise=1
+  meas tran t_araw3  when v(xdut.xctl.array_ack)=$&half rise=1 td=$&t_open3
   let drive_window_ns = (t_close1 - t_open1) * 1e9
   let retry_window_ns = (t_close3 - t_open3) * 1e9
   let retry_extra_ns = retry_window_ns - drive_window_ns

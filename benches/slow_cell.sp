@@ -5,7 +5,7 @@
 * ==============================================================================
 
 .param vdd=1.8
-.param slow_load=95f
+.param slow_load=150f
 
 * ------------------------------------------------------------------------------
 * Slow cell
@@ -29,105 +29,32 @@ cslow qb vss {slow_load}
 .ends
 
 * ------------------------------------------------------------------------------
-* Column
-* ------------------------------------------------------------------------------
-* The column of the macro built from its leaf cells, with the slow cell in
-* row 3. The bitlines carry the sum of the extracted column's capacitors on
-* them; redo both values when the column layout changes.
-
-.subckt slow_column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
-+ wl14 wl15 pc_n wen verify d q done mt mf vdd vss
-xc0  bl blb wl0  vdd vss bitcell
-xc1  bl blb wl1  vdd vss bitcell
-xc2  bl blb wl2  vdd vss bitcell
-xc3  bl blb wl3  vdd vss bitcell_slow
-xc4  bl blb wl4  vdd vss bitcell
-xc5  bl blb wl5  vdd vss bitcell
-xc6  bl blb wl6  vdd vss bitcell
-xc7  bl blb wl7  vdd vss bitcell
-xc8  bl blb wl8  vdd vss bitcell
-xc9  bl blb wl9  vdd vss bitcell
-xc10 bl blb wl10 vdd vss bitcell
-xc11 bl blb wl11 vdd vss bitcell
-xc12 bl blb wl12 vdd vss bitcell
-xc13 bl blb wl13 vdd vss bitcell
-xc14 bl blb wl14 vdd vss bitcell
-xc15 bl blb wl15 vdd vss bitcell
-xpre bl blb pc_n vdd precharge
-xwd  bl blb d wen vdd vss write_driver
-xdet bl blb d verify done mt mf q vdd vss detector
-cbl  bl  vss 7.8f
-cblb blb vss 7.9f
-.ends
-
-* ------------------------------------------------------------------------------
 * Column with its control
 * ------------------------------------------------------------------------------
-* As in the column bench, the controller sees this one column directly.
+* As in the column bench, the controller sees this one column directly. The
+* column is built from the leaf cells, with the slow cell in row 3.
 
 .include ../spice/gates.spice
 .include ../spice/decoder.spice
 .include ../spice/controller.spice
+.include leaf_column.inc
 
 vcol vdd_col 0 {vdd}
 venv vdd_env 0 {vdd}
 
-xctl reset req we ack done mt mf row pc_n wl_en wen verify vdd_col 0 controller
+xctl reset req we ack done mt mf row wen_seen pc_n wl_en wen verify vdd_col 0
++ controller
 xdec a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12
 + wl13 wl14 wl15 row vdd_col 0 decoder
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pc_n wen verify d q done mt mf vdd_col 0 slow_column
+xcol wl0 wl1 wl2 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
++ pc_n wen verify d q done mt mf vdd_col 0 leaf_column
+xc3  bl blb wl3 vdd_col 0 bitcell_slow
 
-* ------------------------------------------------------------------------------
-* Other fifteen columns
-* ------------------------------------------------------------------------------
-* The loads of the column bench: the gates and wire that each other column
-* hangs on the control lines and on the word line of row 3.
-
-.subckt column_gates wl pc_n wen verify vdd vss
-xal vss wl     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xar vdd wl     vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xpl vdd pc_n   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
-xpr vdd pc_n   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
-xpe vdd pc_n   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xwn vss wen    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xwp vdd wen    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xwl vss wen    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 nrd=0.290 nrs=0.290
-xwr vdd wen    vdd vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 nrd=0.290 nrs=0.290
-xvt vss verify vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xvf vdd verify vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xut vdd verify vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-xuf vdd verify vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690 nrs=0.690
-cwl  wl     vss 2.3f
-cpc  pc_n   vss 0.95f
-cwen wen    vss 7.4f
-cver verify vss 10.6f
-.ends
-
-xg1  wl3 pc_n wen verify vdd_col 0 column_gates
-xg2  wl3 pc_n wen verify vdd_col 0 column_gates
-xg3  wl3 pc_n wen verify vdd_col 0 column_gates
-xg4  wl3 pc_n wen verify vdd_col 0 column_gates
-xg5  wl3 pc_n wen verify vdd_col 0 column_gates
-xg6  wl3 pc_n wen verify vdd_col 0 column_gates
-xg7  wl3 pc_n wen verify vdd_col 0 column_gates
-xg8  wl3 pc_n wen verify vdd_col 0 column_gates
-xg9  wl3 pc_n wen verify vdd_col 0 column_gates
-xg10 wl3 pc_n wen verify vdd_col 0 column_gates
-xg11 wl3 pc_n wen verify vdd_col 0 column_gates
-xg12 wl3 pc_n wen verify vdd_col 0 column_gates
-xg13 wl3 pc_n wen verify vdd_col 0 column_gates
-xg14 wl3 pc_n wen verify vdd_col 0 column_gates
-xg15 wl3 pc_n wen verify vdd_col 0 column_gates
-
-cpc  pc_n   0 8f
-cwen wen    0 8f
-cver verify 0 8f
-cwle wl_en  0 6f
+.include column_load.inc
 
 * Every cell starts holding 0, so the write of 1 to row 3 flips its cell.
 
-.ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd} v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vdd} v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vdd} v(xcol.xc3.q)=0 v(xcol.xc3.qb)={vdd}
+.ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd} v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vdd} v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd}
 .ic v(xcol.xc4.q)=0 v(xcol.xc4.qb)={vdd} v(xcol.xc5.q)=0 v(xcol.xc5.qb)={vdd} v(xcol.xc6.q)=0 v(xcol.xc6.qb)={vdd} v(xcol.xc7.q)=0 v(xcol.xc7.qb)={vdd}
 .ic v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd} v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd} v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd} v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
 .ic v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd} v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd} v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd} v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
@@ -171,7 +98,8 @@ xinv_q   q   0 0 vdd_env vdd_env q_n   sky130_fd_sc_hd__inv_1
 .tran 200p 250n
 
 .control
-save ack wl3 vdd_col q mf xctl.vaf xctl.vat xctl.rdl xcol.xc3.q xcol.xc3.qb
+save ack wl3 wen vdd_col q mf bl blb xc3.q xc3.qb
+save xctl.verify_mismatch xctl.verify_match xctl.long_drive
 stop when v(ack) > 1.2
 run
 
@@ -180,15 +108,15 @@ run
 let last = length(time) - 1
 let top = v(vdd_col)[0]
 let half = top / 2
-meas tran vaf_peak max v(xctl.vaf)
-meas tran rdl_peak max v(xctl.rdl)
-meas tran vat_peak max v(xctl.vat)
+meas tran mismatch_peak   max v(xctl.verify_mismatch)
+meas tran long_drive_peak max v(xctl.long_drive)
+meas tran match_peak      max v(xctl.verify_match)
 let first_mismatch = 0
-if vaf_peak > half
+if mismatch_peak > half
   let first_mismatch = 1
 end
 let written = 0
-if v(ack)[last] > half & vat_peak > half & rdl_peak > half
+if v(ack)[last] > half & match_peak > half & long_drive_peak > half
   let written = 1
 end
 
@@ -204,6 +132,21 @@ if written > 0
   let drive_window_ns = (t_close1 - t_open1) * 1e9
   let retry_window_ns = (t_close3 - t_open3) * 1e9
 end
+
+* Residue at the long drive
+* The lower bitline, in per cent of vdd, as wen rises through 10% of vdd for
+* the long drive, taken only after a finished retry; any other write leaves
+* 0. A drive opens its word line only once wen_seen is up, and by then the
+* driver has taken the written bitline to ground (0.03% of vdd at fs_cold),
+* so the residue is read where the driver first meets the bitlines.
+let low = 0.1 * top
+let lower = (v(bl) + v(blb) - abs(v(bl) - v(blb))) / 2
+let lower_long = 0
+if written > 0
+  meas tran t_long when v(wen)=$&low rise=2
+  meas tran lower_long find lower at=$&t_long
+end
+let residue_long_pct = 100 * lower_long / top
 
 * Read
 * Resume to the fall of ack, then to the read's ack, as in the column
@@ -221,12 +164,12 @@ if written > 0
 end
 let last = length(time) - 1
 let held = 0
-if v(xcol.xc3.q)[last] > 0.9 * top & v(xcol.xc3.qb)[last] < 0.1 * top & v(q)[last] > half & v(ack)[last] > half
+if v(xc3.q)[last] > 0.9 * top & v(xc3.qb)[last] < 0.1 * top & v(q)[last] > half & v(ack)[last] > half
   let held = 1
 end
 let ok = first_mismatch * written * held
 rusage all
-print first_mismatch written held ok drive_window_ns retry_window_ns
+print first_mismatch written held ok drive_window_ns retry_window_ns residue_long_pct
 .endc
 
 .end

@@ -71,13 +71,25 @@ A read starts when req rises with we low. The controller turns the precharge
 off, opens the addressed word line, and waits until the detector of every
 column has taken a rail and the completion tree has gathered them. It then
 closes the word line, and ack rises with q latched. A write starts when req
-rises with we high. The write drivers pull one bitline of every column low
-with the word line open until the detectors see the driven bitlines, the word
-line closes and the precharge restores the bitlines, and the word is read back
-through the same detectors. ack rises only when every column matches its
-data. A column that does not match makes the write drive again with a longer
-window. In the return phase, after req falls, the precharge and the detectors
-return to neutral before ack falls.
+rises with we high. The write enable reaches the far column and comes back
+to the controller before the word line opens, so the drivers already pull
+one bitline of every column low when the cell is connected. The word line
+closes once the detectors see the driven bitlines, wen falls after it, and
+the precharge restores the bitlines. The word is then read back through the
+same detectors, with their done outputs masked and each column raising one
+of its match rails mt and mf. ack rises only when every column matches its
+data and the match rails have fallen again. A column that does not match
+makes the write drive again with a longer window. In the return phase,
+after req falls, the precharge and the detectors return to neutral before
+ack falls.
+
+Each detector rail is set through two series pfets, gated by its bitline and
+by the other rail, and pulled low through a long nfet by a keeper while both
+rails are low and by a reset while the precharge is on. A rail therefore
+rises when its bitline falls below a trip point set by that ratio and falls
+only once the bitline is back above it, so the fall of done, or of the match
+rails, acknowledges the precharge, and a slow precharge slows the access
+rather than letting a verify match on what is left on the bitline.
 
 
 a, we and d must be stable when req rises at the pins (setup 0 ns) and held
@@ -384,11 +396,85 @@ matches in every column before ack rises. The read that follows returns
 9 Layout
 --------
 
+The macro is planned as the floorplan below. Its columns are the one drawn
+block; every net outside them carries a wire load estimated from this plan,
+in the netlist of the level that owns the wire, at 0.26 fF/um, the wiring
+of metal 1 and 2 measured on the first drawn column's extraction (its 22 um
+of met2 bitline in the array with their contacts). A lumped capacitor a net
+is used, because the 100 ohm of a
+line across the array delays its far column by about 8 ps. The loads total
+721 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Place
+     - Size
+   * - 16 columns
+     - side by side at the drawn pitch
+     - 105 x 51 um
+   * - Row decoder and word-line drivers
+     - left of the cell rows, at the row pitch
+     - 15 x 22 um
+   * - Completion trees
+     - strip under the columns, each leaf under its four columns, the roots
+       at the centre
+     - 105 x 8 um
+   * - Controller
+     - lower left, beside the tree strip
+     - 25 x 25 um
+
+The lines that run the macro's length are listed below with their loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Length
+     - Load
+   * - pc_n, wen, verify
+     - controller across the array under the column ports
+     - 106 um
+     - 28 fF each
+   * - wen_seen
+     - column 15 back to the controller
+     - 106 um
+     - 28 fF
+   * - wl_en
+     - controller to the decoder
+     - 54 um
+     - 14 fF
+   * - done, match, mismatch
+     - tree roots to the controller
+     - 55 um
+     - 14 fF each
+   * - column rails done, mt, mf
+     - column port to its leaf C-element
+     - 11 to 18 um
+     - 2.9 to 4.6 fF each
+   * - leaf outputs
+     - along the strip to the root
+     - 13 to 40 um
+     - 3.4 to 10 fF each
+   * - predecode lines
+     - the height of the 16 rows
+     - 23 um
+     - 6.0 fF each
+   * - d, q
+     - pin through the tree strip
+     - 10 um
+     - 2.6 fF each
+   * - controller nets
+     - inside the controller, rst across it
+     - 8 um, rst 40 um
+     - 2.1 fF, rst 10.4 fF
+
 One bit column is drawn by layout/column.tcl in Magic under the kit's logic
 rules. Its figures are listed below: the area, DRC and LVS from ``signoff run
-signoff/column.toml`` in the same sign-off, the pitches from
-layout/column.tcl, and the periphery height and the bitline wiring from the
-extraction of the redrawn column (design failures, section 10).
+signoff/column.toml``, the pitches from layout/column.tcl, and the wiring
+from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -399,19 +485,23 @@ extraction of the redrawn column (design failures, section 10).
      - 6.54 um
    * - Cell row pitch
      - 1.40 um
-   * - Periphery height below the array
-     - 28.4 um
+   * - Column height
+     - 51.15 um
    * - Column area
-     - 364 um2
+     - 334.5 um2
    * - Bitline wiring, bl and blb
-     - 7.80 and 7.85 fF
+     - 8.80 and 8.82 fF
+   * - Detector rail wiring, t and f
+     - 5.55 and 5.15 fF
    * - DRC (KLayout and Magic), LVS
-     - clean, 160 devices and 26 ports matched
+     - clean
 
-The 16 cells are mirrored in pairs, with the precharge above them and the
-write driver and detector below in seven rows of shared-diffusion stacks. bl
-and blb are mirror images down to the detector's gates, so neither rail is
-favoured.
+The 16 cells are mirrored in pairs. Below them, from the array down, are the
+precharge with the write driver's inverters, the write driver, the
+detector's input stage mirrored about the bitline pair, the q latch, the
+done gates, the two match gates, and the done and q outputs. The long reset
+nfets of the rails stand at the column's two edges. Every port leaves at the
+bottom edge.
 
 .. image:: column_layout.png
 

@@ -28,10 +28,11 @@ in signoff/pending.
        bitline before the cell has flipped, and the retry repeats the same
        window for ever.
      - high
-     - A retry enables the match rails only after done has come back, so
-       its word line stays open for the done round trip and then for the
-       match rails and their tree. Measured in the retry bench at tt: first
-       drive 2.17 ns, long drive 3.51 ns. The first controller held it only
+     - A retry raises verify only after done has come back, so its word
+       line stays open for the done round trip and then for every column
+       dropping done and raising mt through the match tree. Measured in
+       the retry bench at tt (2026-12-25): first drive 2.69 ns, long drive
+       4.89 ns. The first controller held it only
        0.09 ns longer (finding L9). A cell that never flips leaves the
        handshake open, and the self-test's watchdog counts it.
      - column bench, drive_margin_ps at every corner and in 40 samples at
@@ -212,7 +213,7 @@ that covers it.
        2.49 ns, so a slightly slow cell at fs_cold would never be written.
      - The long drive waits for done and then for the match rails and
        their tree (failure notes, section 8).
-     - retry bench (windows 2.17 and 3.51 ns at tt), slow_cell bench at
+     - retry bench (windows 2.69 and 4.89 ns at tt), slow_cell bench at
        fs_cold, row slow_cell_retry.
    * - L10
      - The operation latch opened 0.168 ns after ack fell and closed again
@@ -220,9 +221,101 @@ that covers it.
        read.
      - Select gates that hold from req rising to req falling, free before
        ack falls (failure notes, section 9).
-     - environment bench, row fast_environment at slow_cold and fast_hot.
+     - environment bench, row fast_environment at slow_cold and fast_hot,
+       with req raised by a kit gate one gate after ack falls (0.348 and
+       0.059 ns).
 
-3 Cases of the model
+3 Review of the second landing and of the periphery plan
+--------------------------------------------------------
+
+The second landing (column drawn, model, datasheet) was measured at tt, and
+the plan for its periphery was read again before it was built. Each finding
+is listed below with the fix taken and the run or test that covers it.
+The findings on the model (N6 to N10) are left to later work; the
+temperature axis that N6 asks for stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - N1
+     - Energy and latency were judged with almost no wire outside the drawn
+       column: with floorplan loads the access bench gave 14.88 pJ against
+       12.49 pJ, and a read latency of 4.29 ns against 3.26 ns at tt.
+     - Every schematic net carries a wire load from the floorplan of the
+       datasheet's layout section, in the level that owns the wire; energy
+       is judged only so.
+     - every macro bench; access bench at tt on the landed design, 14.77 pJ
+       (design failures, section 19).
+   * - N2
+     - The recorded cause of the energy miss, current through the
+       detector's input gates, was not what was measured (0.016 pJ).
+     - The note corrected from a split by block; the detector redesigned
+       with pfet-set rails and no nfet gate on a bitline.
+     - ``make energy-split``, now the access bench's own deck with each
+       block on its own supply, within 0.05% of the bench (design failures,
+       sections 14 and 19 to 23).
+   * - N3
+     - wen led the word line only by sizing, and the drive margin counted
+       0.256 ns after wen had fallen as driven.
+     - A drive's word line opens only once wen_seen, wen buffered at column
+       15, is back at the controller; wen holds until the row has closed;
+       the drive margin is taken to the earlier of wen falling and the word
+       line closing.
+     - column bench, drive_margin at every corner and in 40 samples at
+       fs_cold.
+   * - N4
+     - The fast environment's gap from ack falling to req rising was
+       0.353 ns through the cosimulation, where the failure of L10 was at
+       0.168 ns.
+     - req is answered by a kit gate inside the deck, one, three and five
+       gates after ack falls.
+     - environment bench, row fast_environment at slow_cold and fast_hot
+       (least gaps 0.348 and 0.059 ns, the gate's own delay).
+   * - N5
+     - The pending 'tool:' row on the label "on the schematic" was the
+       project's configuration, not a fault of signoff.
+     - The row deleted; the README says that the report's note names the
+       cells without layout.
+     - README, section Results.
+   * - N11
+     - The leaf schematics were typed by a 716-line schematic writer.
+     - The writer deleted; the .sch and .sym files are the sources, with
+       the reason for each size beside its device.
+     - ``make netlists`` from xschem/*.sch.
+   * - N12
+     - The detector was not mirrored about the bitline pair: t 5.57 fF of
+       wire, f 6.92 fF.
+     - Redrawn mirrored, stacked under the cells: t 5.55 fF, f 5.15 fF;
+       bl to f 44 aF, blb to t 66 aF.
+     - ``signoff run signoff/column.toml`` (DRC, LVS, extraction, write
+       margin, planted layout fault).
+   * - P1
+     - Rails reset by the precharge whatever the bitlines do: a slow
+       precharge lets a verify match on what is left on the bitline.
+     - A rail falls only through a long nfet weaker than its set stack, so
+       only once its bitline is back above the trip point; every verify ends
+       on its match rails falling.
+     - slow_precharge bench (row slow_precharge); column bench trip_margin
+       and precharge_residue rows; slow_cell bench residue at the long
+       drive (row precharge_residue_long_drive).
+   * - P2
+     - The energy budget took its savings from the figure without wire.
+     - Budget restated from 14.9 pJ on floorplan loads, target 9 pJ, and a
+       split by block at every attempt.
+     - design failures, sections 19 to 23.
+   * - P3
+     - Listing a drawn array in the macro configuration would hide the
+       column's layout from the column bench.
+     - The column stays the macro configuration's one drawn cell. The array
+       is not drawn in this work.
+     - not built: the array stays schematic with floorplan loads.
+
+4 Cases of the model
 --------------------
 
 The model's own cases are listed below, each with the run that covers it.
@@ -258,7 +351,7 @@ The model's own cases are listed below, each with the run that covers it.
        at 1.35 V, slow_cold gave the detector 2.182 ns and the chain 2.904 ns,
        the model 2.189 and 2.621 ns.
 
-4 Runs
+5 Runs
 ------
 
 The rows and faults named above are run by ``signoff run

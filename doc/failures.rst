@@ -191,12 +191,54 @@ that raised req within about 0.04 ns of ack falling, which the handshake
 allows, would have had its write done as a read and acknowledged. Two select
 gates now replace the latch. Each sets from req and we and holds itself until
 req falls, so the select is free again before ack falls and needs no time
-after it. Two writes test it, now in the environment bench: one whose req
-rises in the same event as ack falls, and one whose we, a and d change in the
-same event as req.
-Both read back whole at slow_cold and fast_hot (row fast_environment). The
-bench's own input path puts req at the pin 0.36 ns after ack falls at tt, so
-it cannot come closer than that.
+after it. The environment bench tests it (row fast_environment, at slow_cold
+and fast_hot).
+
+Its first version raised req from Icarus in the same event as ack fell, and
+changed we, a and d with req in a second write. That answer passed the
+cosimulation's output delay, a bridge and a kit buffer, and reached the pin
+0.53 ns after ack fell at slow_cold and 0.336 ns at fast_hot, later than the
+0.168 ns that the first latch needed after ack fell, so the bench could not
+have seen that fault. The deck now answers ack with kit gates of its own,
+which Icarus arms as it lowers req for the read before each fast write. An
+o21ai_1 with ack on its inner input raises req one gate after ack falls at the
+pins; an a221oi_1 behind the load inverter of ack, with or without two more
+inverters, gives the same answer three and five gates after. One write has we
+raised with req by an o21ai_4, four times req's gate for the larger load of
+the we pin, and the last has req, we, a and d changed by Icarus in the event
+in which it sees ack fall. All five writes read back whole (``signoff sim
+signoff/sram16x16.toml environment --corner slow_cold``, and the same at
+fast_hot). The gaps from ack falling to req rising at the pins, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Write
+     - slow_cold
+     - fast_hot
+   * - one gate
+     - 0.351
+     - 0.059
+   * - one gate, we with req
+     - 0.348
+     - 0.059
+   * - three gates
+     - 0.543
+     - 0.144
+   * - five gates
+     - 0.699
+     - 0.173
+   * - Icarus, we, a and d with req
+     - 0.673
+     - 0.370
+
+The least gap is the o21ai_1's own delay from ack to req. At fast_hot it is
+well inside the 0.168 ns that the first latch needed, though not down to the
+0.04 ns within which that latch would have failed. we passes half the supply
+within 3 ps of req when the gates answer. Where Icarus answers, d0 falling is
+the last input to move, 0.239 ns after req at slow_cold and 0.047 ns at
+fast_hot, because the a and d pins load their kit buffers more than req
+loads its gate.
 
 The same rewrite moved the read's acknowledge. A read now acknowledges once
 the done tree has fired and its row has closed, with q latched, and leaves the
@@ -457,13 +499,15 @@ cause was not traced.
      - 4.56
      - 3.12
 
-The energy row is still missed after three attempts and stays on the pending
-list with 12.49 pJ. Of the detector's 3.97 pJ, 0.86 pJ in a read and
-1.29 pJ in a drive flow while the word line is open, as current through its
-input gates while a bitline falls slowly past them. The controller's line
-drivers take 2.02 pJ charging pc_n, wen, wl_en and verify across sixteen
-columns. A detector whose inputs draw no current in transit, and smaller
-write enables ordered by handshake rather than by size, are the next steps.
+The energy row was still missed after three attempts and stayed on the
+pending list with 12.49 pJ. The cause first written here, current through
+the detector's input gates while a bitline falls past them, is not what was
+measured: the overlap current of both input pairs over a write and a read is
+0.016 pJ. The split by group of the same design on floorplan loads (section
+19) puts the detector's energy in the capacitance that its rails, done gates
+and match gates switch, 2.10, 1.89 and 0.90 pJ, each rail driving about ten
+gates. The controller's line drivers take 2.02 pJ charging pc_n, wen, wl_en
+and verify across sixteen columns.
 
 15 Model fault that moved nothing beyond a bound
 ------------------------------------------------
@@ -522,3 +566,316 @@ iterations took a fifth less load time. The fix sets bypass on the pattern
 and column benches, whose figures it left in place, and not on the benches
 whose energy, standby current or retry windows it moved. The CPU budget note
 has every try and the run after.
+
+19 Energy on the floorplan's wiring
+-----------------------------------
+
+The energy of attempts 1 to 3 was judged with almost no wire on the nets
+outside the drawn column. Every schematic net of the macro now carries a
+wire load from the floorplan of the datasheet's layout section, in the
+netlist of the level that owns the wire, 721 fF in all at 0.26 fF/um. The
+landed design of section 14 on those loads gave the figures below (``signoff
+sim signoff/sram16x16.toml access --corner tt``, 2026-12-25 17:27 UTC). They
+are the baseline of the periphery work in sections 20 to 23, and from here
+energy, latency and margins are judged only with these loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Without the loads
+     - With the loads
+   * - Energy of a flipping write and a read
+     - 12.49 pJ
+     - 14.77 pJ
+   * - Read latency
+     - 3.26 ns
+     - 4.46 ns
+   * - Read cycle
+     - 4.14 ns
+     - 5.57 ns
+
+The same deck with every block on its own supply (``make energy-split``, now
+the bench's own deck rerun with only the supply pins moved) splits the
+14.77 pJ as follows: precharge 2.50, write driver 0.76, detector rails 2.10,
+detector done gates 1.89, match gates 0.90, cells 0.44, controller logic
+1.46, controller line drivers 2.53, completion trees 1.29 and decoder
+0.89 pJ, 14.76 pJ in all. The split that section 14 printed summed 0.54 pJ
+above its bench because it ran the two accesses again in a deck of its own;
+that cause was not traced further, and the split is now taken from the
+bench's own deck, whose sum meets the bench's figure within 0.05%.
+
+20 Energy, attempt 4: pfet-set detector and handshake-ordered enables
+---------------------------------------------------------------------
+
+The periphery was changed as below, keeping the dual-rail technique and the
+read-back write.
+
+- Each rail is set through two series pfets, gated by its bitline and by the
+  other rail, with no nfet gate on a bitline. It is pulled low through a
+  long nfet (0.42/3.0 um) by a keeper while both rails are low and by a
+  reset while the precharge is on, so it rises when its bitline falls below
+  a trip point set by that ratio and falls only once the bitline is back
+  above the same point.
+- done is masked in a verify, which completes on the match rails and ends
+  on them falling; the done tree does not switch in a verify.
+- wen holds until the row has closed, and a drive opens its word line only
+  once wen, buffered at column 15, is back at the controller (wen_seen).
+- The precharge moved under the array, beside the detector, whose reset
+  inverter takes pc_n.
+
+The column was not yet drawn again, so the access bench at tt ran the column
+from its schematic with the first drawn column's extracted wire added on its
+nets (bitlines 7.8 fF, rails 5.6 and 6.9 fF, d 8.5 fF), in a copy of the
+macro configuration (2026-12-25 18:23 UTC). It gave 16.30 pJ, a read latency
+of 4.55 ns and a read cycle of 6.52 ns. slow_cold was not run for this
+attempt. The split by block, in pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drive
+     - Verify
+     - Read
+   * - precharge
+     - 0.85
+     - 0.85
+     - 0.85
+   * - write driver
+     - 0.39
+     - 0
+     - 0
+   * - detector
+     - 2.81
+     - 2.43
+     - 2.06
+   * - cells
+     - 0.25
+     - 0
+     - 0
+   * - controller with its line drivers
+     - 1.69
+     - 1.60
+     - 0.98
+   * - decoder
+     - 0.21
+     - 0.19
+     - 0.18
+   * - completion trees
+     - 0.32
+     - 0.32
+     - 0.32
+   * - sum
+     - 6.52
+     - 5.38
+     - 4.39
+
+The detector took more than before. A scratch deck of the detector alone at
+tt, not kept in the project (one detector, its rails' wire and a tree input
+as loads, the second of two reads of 1), gave 129 fJ a read
+against 84 fJ for the landed detector: rails 55 fJ, the done gates (dnn,
+the masked done and the inverse that clears the match gates) 64 fJ and the
+reset inverter 10 fJ. Each of those nodes is charged once a phase, and the
+keeper adds the current of its fight with the set stack while a bitline
+passes the trip point.
+
+21 Energy, attempt 5: least sizes
+---------------------------------
+
+The precharge pull-ups went from 0.84 to 0.42 um, the done gate's pull-ups
+to 0.42 um, the completion trees' four-high stacks from 0.84 to 0.42 um and
+the decoder's row gates to least size. On the same copy of the
+configuration (2026-12-25 18:40 UTC) the access bench at tt gave 15.66 pJ, a
+read latency of 4.83 ns and a read cycle of 7.19 ns; slow_cold was not run.
+The split by block, in pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drive
+     - Verify
+     - Read
+   * - precharge
+     - 0.83
+     - 0.84
+     - 0.84
+   * - write driver
+     - 0.40
+     - 0
+     - 0
+   * - detector rails
+     - 0.93
+     - 0.91
+     - 0.92
+   * - detector reset inverter
+     - 0.15
+     - 0.15
+     - 0.15
+   * - detector done gates
+     - 0.92
+     - 0.45
+     - 0.91
+   * - match gates
+     - 0
+     - 0.84
+     - 0
+   * - q latch and data inverse
+     - 0.73
+     - 0
+     - 0
+   * - cells
+     - 0.26
+     - 0
+     - 0
+   * - controller logic
+     - 0.57
+     - 0.70
+     - 0.46
+   * - controller line drivers
+     - 1.04
+     - 0.78
+     - 0.43
+   * - decoder
+     - 0.20
+     - 0.18
+     - 0.18
+   * - completion trees
+     - 0.29
+     - 0.29
+     - 0.29
+   * - sum
+     - 6.31
+     - 5.15
+     - 4.18
+
+22 Energy, attempt 6: the column drawn again
+--------------------------------------------
+
+The column was redrawn with the new periphery stacked under the cells and
+the detector mirrored about the bitline pair (t 5.55 fF, f 5.15 fF of wire).
+On its extraction, in the macro configuration itself (``signoff sim
+signoff/sram16x16.toml access --corner tt,slow_cold``, 2026-12-25 18:56 UTC),
+the access bench gave 18.48 pJ at tt, a read latency of 5.26 ns at tt and
+17.12 ns at slow_cold, and a read cycle of 7.98 ns at tt. The drawing put
+more wire on the detector than the estimate of attempts 4 and 5: dnn runs
+to the two keepers at the column's edges (6.05 fF), pc to the two resets
+(2.41 fF), and pc_n runs from the bottom edge to the precharge (5.07 fF in
+each column).
+
+23 Energy, attempt 7: line drivers sized for the handshake
+----------------------------------------------------------
+
+wen no longer has to reach the far column before the word line opens by
+size alone, so its driver went from 2.52/5.04 to 1.26/2.52 um and wl_en's
+from 1.26/2.52 to 0.84/1.68 um. The access bench in the macro configuration
+(2026-12-25 19:08 UTC) gave 18.41 pJ at tt, a read latency of 5.29 ns at tt
+and 17.17 ns at slow_cold, and a read cycle of 8.02 ns at tt. ``make
+energy-split`` on that run, in pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drive
+     - Verify
+     - Read
+   * - precharge
+     - 0.76
+     - 0.81
+     - 0.82
+   * - write driver
+     - 0.69
+     - 0
+     - 0
+   * - detector rails
+     - 1.00
+     - 0.99
+     - 0.99
+   * - detector reset inverter
+     - 0.25
+     - 0.24
+     - 0.25
+   * - detector done gates
+     - 1.23
+     - 0.82
+     - 1.23
+   * - match gates
+     - 0
+     - 0.98
+     - 0
+   * - q latch and data inverse
+     - 0.59
+     - 0
+     - 0
+   * - cells
+     - 0.45
+     - 0
+     - 0
+   * - controller logic
+     - 0.57
+     - 0.70
+     - 0.46
+   * - controller line drivers
+     - 1.18
+     - 0.96
+     - 0.65
+   * - completion trees
+     - 0.28
+     - 0.29
+     - 0.29
+   * - decoder
+     - 0.32
+     - 0.31
+     - 0.31
+   * - sum
+     - 7.32
+     - 6.10
+     - 4.98
+
+The split meets the bench's figure within 0.02%. The energy row is missed
+after three attempts on the new detector and stays on the pending list with
+18.41 pJ, worse than the 14.77 pJ of the landed design on the same loads.
+What remains is capacitance switched once a phase in each of sixteen
+columns. The restore of three full-swing bitlines is 2.4 pJ and the bare
+lines across the array (pc_n, wen, wen_seen, verify, wl_en) about 1 pJ.
+The detector takes 8.6 pJ, of which the rails, dnn with the masked done and
+its inverse, and the reset inverter are 7.0 pJ, about 0.15 pJ a column a
+phase. The keeper that sets the trip point and the reset that waits for the
+bitline each add a node and a fight to every phase. Reaching 10 pJ needs a
+detector with one switching node a rail and no reset line of its own, which
+the ratioed reset of this design does not allow.
+
+24 Slow cell written by the first drive
+---------------------------------------
+
+After wen began to hold until the row closed, the slow-cell bench at fs_cold
+printed first_mismatch = 0: the first drive, whose word line now opens
+onto a driver already pulling the bitline, flipped the cell that carried
+95 fF on qb, so the bench no longer showed a retry. A sweep of the load at
+fs_cold gave 150 fF as a cell that misses the first drive (window 4.24 ns)
+and is written by the long drive (6.66 ns), and 200 and 260 fF as cells
+that neither writes, which leave ack low as designed. The bench now carries
+150 fF.
+
+25 Trip margin missed at fast_hot
+---------------------------------
+
+The trip bench (a library detector on a 10 us ramp after the column's
+write and read, against the lowest level of the high bitline in the drive,
+the verify and the read) gave a trip point of 0.24 V at slow_cold and
+1.27 V at fast_hot, where the pfet stack is strongest against the long
+nfet. In the drive the high bitline dipped to 1.32 V at fast_hot while the
+cell fought the driver's pull-up, a margin of 49 mV, and 12 of 40 mismatch
+samples went below zero, the worst by 94 mV (trip row at fast_hot on the
+schematic column, 2026-12-25). In the worst sample rail t was set 0.35 ns
+before the word line opened and rail f rose to 2.6 mV, so the order of the
+drive held, but the margin was gone. A shorter long nfet or narrower pfets
+lowered the trip at fast_hot only with slow_cold's falling toward 0.1 V. The
+write driver's pull-ups were doubled instead (cross-coupled pair 0.84 um,
+enable pull-up 1.68 um), which holds the high side against the cell: on the
+drawn column the high bitline's lowest level in the drive is 1.47 V at
+fast_hot, the margin 199 mV, and the least of 40 samples 46 mV (``signoff
+sim signoff/sram16x16.toml trip --corner fast_hot``, 2026-12-25 19:40 UTC).
+The access bench at tt gave 18.59 pJ against 18.41 pJ before the change.

@@ -5,51 +5,40 @@
 # across the column and y up it. Device sizes come from the schematics.
 
 set PITCH 1.40             ;# bitcell row pitch, the one repeat of the array
-set CW    6.54             ;# column width, kept by the periphery
+set WIDTH 6.54             ;# column width, kept by the periphery
 set ROWS  16
-
-# Precharge pull-ups and equaliser, from the precharge schematic
-set W_PRE 0.84
-set W_EQ  0.42
 
 # ------------------------------------------------------------------------------
 # Painting
 # ------------------------------------------------------------------------------
-# r paints a rectangle through the current placement, whose origin is (OX, OY)
-# and whose SY is -1 for a mirrored row. m paints it and its mirror about the
-# column's centre line. c paints a contact square centred on a point.
+# draw paints a rectangle through the current placement, whose origin is
+# (ORIGIN_X, ORIGIN_Y) and whose FLIP is -1 for a mirrored row.
+# draw_mirrored paints it and its mirror about the column's centre line.
+# draw_contact paints a contact square centred on a point.
 
-set OX 0.0; set OY 0.0; set SY 1
-proc um {v} { return [format %.3fum $v] }
-proc r {layer x1 y1 x2 y2} {
-  global OX OY SY
-  set ya [expr {$OY + $SY * $y1}]; set yb [expr {$OY + $SY * $y2}]
+set ORIGIN_X 0.0; set ORIGIN_Y 0.0; set FLIP 1
+proc micron {value} { return [format %.3fum $value] }
+proc draw {layer x1 y1 x2 y2} {
+  global ORIGIN_X ORIGIN_Y FLIP
+  set ya [expr {$ORIGIN_Y + $FLIP * $y1}]; set yb [expr {$ORIGIN_Y + $FLIP * $y2}]
   if {$ya > $yb} { lassign [list $yb $ya] ya yb }
-  box values [um [expr {$OX + $x1}]] [um $ya] [um [expr {$OX + $x2}]] [um $yb]
+  box values [micron [expr {$ORIGIN_X + $x1}]] [micron $ya] [micron [expr {$ORIGIN_X + $x2}]] [micron $yb]
   paint $layer
 }
-proc m {layer x1 y1 x2 y2} {
-  global CW
-  r $layer $x1 $y1 $x2 $y2
-  r $layer [expr {$CW - $x2}] $y1 [expr {$CW - $x1}] $y2
+proc draw_mirrored {layer x1 y1 x2 y2} {
+  global WIDTH
+  draw $layer $x1 $y1 $x2 $y2
+  draw $layer [expr {$WIDTH - $x2}] $y1 [expr {$WIDTH - $x1}] $y2
 }
-proc c {layer x y {h 0.085}} { r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
-proc place {x y sy} { global OX OY SY; set OX $x; set OY $y; set SY $sy }
-proc lab {name layer x y} {
-  global OX OY SY
-  set yy [expr {$OY + $SY * $y}]
-  box values [um [expr {$OX + $x}]] [um $yy] [um [expr {$OX + $x}]] [um $yy]
+proc draw_contact {layer x y {half 0.085}} {
+  draw $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc place {x y flip} { global ORIGIN_X ORIGIN_Y FLIP; set ORIGIN_X $x; set ORIGIN_Y $y; set FLIP $flip }
+proc mark {name layer x y} {
+  global ORIGIN_X ORIGIN_Y FLIP
+  set yy [expr {$ORIGIN_Y + $FLIP * $y}]
+  box values [micron [expr {$ORIGIN_X + $x}]] [micron $yy] [micron [expr {$ORIGIN_X + $x}]] [micron $yy]
   label $name c $layer
-}
-
-# Contact stack from li to a met2 track, and a met1 stub between them
-proc via1 {x y} {
-  r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-  c via1 $x $y 0.13
-}
-proc stub {x1 x2 y} {
-  if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-  r m1 [expr {$x1 - 0.15}] [expr {$y - 0.13}] [expr {$x2 + 0.15}] [expr {$y + 0.13}]
 }
 
 drc off
@@ -62,81 +51,81 @@ load column
 # Unmirrored, y = 0 is the row edge with the bitline contacts (shared with the
 # mirrored neighbour) and y = PITCH the edge with the supply contacts. From
 # the outside in: word-line poly contact, access and pull-down nfets on one
-# diffusion, pull-up in the n-well. The left inverter's gate G_L is contacted
+# diffusion, pull-up in the n-well. The left inverter's gate is contacted
 # left of the centre line and reached by qb in local interconnect above the
-# gates; G_R is contacted right of it and reached by q below the gates.
-# BL, BLB (met2) have the same width and the same neighbours (vss met2 and
-# the word-line contact) on either side.
+# gates; the right one is contacted right of it and reached by q below the
+# gates. BL, BLB (met2) have the same width and the same neighbours (vss met2
+# and the word-line contact) on either side.
 
-set XPL  2.49              ;# pull-up diffusion centres: XPL and CW - XPL
-set XGL  3.02              ;# G_L contact
-set XGR  3.52              ;# G_R contact
-set XBL  0.71              ;# bitline contact and met2 centre
-set XVS  1.30              ;# vss contact and met2 centre
-set YQ   0.49              ;# q and qb contacts
-proc bitcell {k} {
-  global PITCH CW XPL XGL XGR XBL XVS YQ
-  set H $PITCH; set xc [expr {$CW / 2}]
-  if {$k % 2 == 0} { place 0 [expr {($k + 1) * $H}] -1 } else { place 0 [expr {$k * $H}] 1 }
-  set xpr [expr {$CW - $XPL}]
+set X_PULLUP     2.49      ;# pull-up diffusion centres: X_PULLUP and WIDTH - X_PULLUP
+set X_GATE_LEFT  3.02      ;# left inverter's gate contact
+set X_GATE_RIGHT 3.52      ;# right inverter's gate contact
+set X_BITLINE    0.71      ;# bitline contact and met2 centre
+set X_VSS        1.30      ;# vss contact and met2 centre
+set Y_STORAGE    0.49      ;# q and qb contacts
+proc bitcell {row} {
+  global PITCH WIDTH X_PULLUP X_GATE_LEFT X_GATE_RIGHT X_BITLINE X_VSS Y_STORAGE
+  set height $PITCH; set centre [expr {$WIDTH / 2}]
+  if {$row % 2 == 0} { place 0 [expr {($row + 1) * $height}] -1 } else { place 0 [expr {$row * $height}] 1 }
+  set pullup_right [expr {$WIDTH - $X_PULLUP}]
   # diffusions: access 0.42 wide, pull-down 1.26, pull-up 0.42
-  m ndiff 0.50 0 0.92 0.37
-  m ndiff 0.50 0.37 1.76 $H
-  m pdiff [expr {$XPL - 0.21}] 0.365 [expr {$XPL + 0.21}] $H
-  r nwell 2.10 0 [expr {$CW - 2.10}] $H
+  draw_mirrored ndiff 0.50 0 0.92 0.37
+  draw_mirrored ndiff 0.50 0.37 1.76 $height
+  draw_mirrored pdiff [expr {$X_PULLUP - 0.21}] 0.365 [expr {$X_PULLUP + 0.21}] $height
+  draw nwell 2.10 0 [expr {$WIDTH - 2.10}] $height
   # word line: poly across, contacted at both ends, strapped in met1
-  r poly 0.035 0.14 [expr {$CW - 0.035}] 0.29
-  m poly 0.035 0.105 0.365 0.375
-  m pc 0.115 0.155 0.285 0.325
-  m li 0.035 0.155 0.365 0.585
-  m mcon 0.115 0.415 0.285 0.585
-  r m1 0 0.385 $CW 0.615
+  draw poly 0.035 0.14 [expr {$WIDTH - 0.035}] 0.29
+  draw_mirrored poly 0.035 0.105 0.365 0.375
+  draw_mirrored pc 0.115 0.155 0.285 0.325
+  draw_mirrored li 0.035 0.155 0.365 0.585
+  draw_mirrored mcon 0.115 0.415 0.285 0.585
+  draw m1 0 0.385 $WIDTH 0.615
   # inverter gates
-  r poly 0.37 0.63 [expr {$XGL + 0.135}] 0.78
-  r poly [expr {$XGL - 0.135}] 0.63 [expr {$XGL + 0.135}] 1.21
-  c pc $XGL 1.045
-  r poly [expr {$XGR - 0.135}] 0.63 [expr {$CW - 0.37}] 0.78
-  r poly [expr {$XGR - 0.135}] 0.54 [expr {$XGR + 0.135}] 0.87
-  c pc $XGR 0.705
+  draw poly 0.37 0.63 [expr {$X_GATE_LEFT + 0.135}] 0.78
+  draw poly [expr {$X_GATE_LEFT - 0.135}] 0.63 [expr {$X_GATE_LEFT + 0.135}] 1.21
+  draw_contact pc $X_GATE_LEFT 1.045
+  draw poly [expr {$X_GATE_RIGHT - 0.135}] 0.63 [expr {$WIDTH - 0.37}] 0.78
+  draw poly [expr {$X_GATE_RIGHT - 0.135}] 0.54 [expr {$X_GATE_RIGHT + 0.135}] 0.87
+  draw_contact pc $X_GATE_RIGHT 0.705
   # contacts on diffusion
-  foreach {x y} [list $XBL 0 $XBL $YQ $XVS $H] { c ndc $x $y; c ndc [expr {$CW - $x}] $y }
-  foreach {x y} [list $XPL $YQ $XPL $H] { c pdc $x $y; c pdc [expr {$CW - $x}] $y }
-  # q: left contacts to the G_R contact, below the gates
-  r li [expr {$XBL - 0.165}] [expr {$YQ - 0.085}] [expr {$XGR + 0.085}] [expr {$YQ + 0.085}]
-  r li [expr {$XGR - 0.165}] [expr {$YQ - 0.085}] [expr {$XGR + 0.165}] 0.79
-  # qb: right contacts, up over the pull-up, to the G_L contact above the gates
-  r li [expr {$xpr - 0.165}] [expr {$YQ - 0.085}] [expr {$CW - $XBL + 0.165}] [expr {$YQ + 0.085}]
-  r li [expr {$xpr - 0.085}] [expr {$YQ - 0.085}] [expr {$xpr + 0.085}] 1.13
-  r li [expr {$XGL - 0.165}] 0.96 [expr {$xpr + 0.085}] 1.13
+  foreach {x y} [list $X_BITLINE 0 $X_BITLINE $Y_STORAGE $X_VSS $height] { draw_contact ndc $x $y; draw_contact ndc [expr {$WIDTH - $x}] $y }
+  foreach {x y} [list $X_PULLUP $Y_STORAGE $X_PULLUP $height] { draw_contact pdc $x $y; draw_contact pdc [expr {$WIDTH - $x}] $y }
+  # q: left contacts to the right gate's contact, below the gates
+  draw li [expr {$X_BITLINE - 0.165}] [expr {$Y_STORAGE - 0.085}] [expr {$X_GATE_RIGHT + 0.085}] [expr {$Y_STORAGE + 0.085}]
+  draw li [expr {$X_GATE_RIGHT - 0.165}] [expr {$Y_STORAGE - 0.085}] [expr {$X_GATE_RIGHT + 0.165}] 0.79
+  # qb: right contacts, up over the pull-up, to the left gate's contact above the gates
+  draw li [expr {$pullup_right - 0.165}] [expr {$Y_STORAGE - 0.085}] [expr {$WIDTH - $X_BITLINE + 0.165}] [expr {$Y_STORAGE + 0.085}]
+  draw li [expr {$pullup_right - 0.085}] [expr {$Y_STORAGE - 0.085}] [expr {$pullup_right + 0.085}] 1.13
+  draw li [expr {$X_GATE_LEFT - 0.165}] 0.96 [expr {$pullup_right + 0.085}] 1.13
   # bitlines: contact stack to met2
-  foreach x [list $XBL [expr {$CW - $XBL}]] {
-    r li [expr {$x - 0.085}] -0.165 [expr {$x + 0.085}] 0.165
-    c mcon $x 0
-    r m1 [expr {$x - 0.13}] -0.16 [expr {$x + 0.13}] 0.16
-    c via $x 0 0.13
-    r m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $H
+  foreach x [list $X_BITLINE [expr {$WIDTH - $X_BITLINE}]] {
+    draw li [expr {$x - 0.085}] -0.165 [expr {$x + 0.085}] 0.165
+    draw_contact mcon $x 0
+    draw m1 [expr {$x - 0.13}] -0.16 [expr {$x + 0.13}] 0.16
+    draw_contact via $x 0 0.13
+    draw m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
   }
   # vss: contact stack to met2 on each side
-  foreach x [list $XVS [expr {$CW - $XVS}]] {
-    r li [expr {$x - 0.085}] [expr {$H - 0.165}] [expr {$x + 0.085}] [expr {$H + 0.165}]
-    c mcon $x $H
-    r m1 [expr {$x - 0.13}] [expr {$H - 0.16}] [expr {$x + 0.13}] [expr {$H + 0.16}]
-    c via $x $H 0.13
-    r m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $H
+  foreach x [list $X_VSS [expr {$WIDTH - $X_VSS}]] {
+    draw li [expr {$x - 0.085}] [expr {$height - 0.165}] [expr {$x + 0.085}] [expr {$height + 0.165}]
+    draw_contact mcon $x $height
+    draw m1 [expr {$x - 0.13}] [expr {$height - 0.16}] [expr {$x + 0.13}] [expr {$height + 0.16}]
+    draw_contact via $x $height 0.13
+    draw m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
   }
   # vdd: both pull-ups joined in li, one stack to met2 on the centre line
-  r li [expr {$XPL - 0.165}] [expr {$H - 0.085}] [expr {$xpr + 0.165}] [expr {$H + 0.085}]
-  c mcon $xc $H
-  r m1 [expr {$xc - 0.13}] [expr {$H - 0.16}] [expr {$xc + 0.13}] [expr {$H + 0.16}]
-  c via $xc $H 0.13
-  r m2 [expr {$xc - 0.13}] 0 [expr {$xc + 0.13}] $H
+  draw li [expr {$X_PULLUP - 0.165}] [expr {$height - 0.085}] [expr {$pullup_right + 0.165}] [expr {$height + 0.085}]
+  draw_contact mcon $centre $height
+  draw m1 [expr {$centre - 0.13}] [expr {$height - 0.16}] [expr {$centre + 0.13}] [expr {$height + 0.16}]
+  draw_contact via $centre $height 0.13
+  draw m2 [expr {$centre - 0.13}] 0 [expr {$centre + 0.13}] $height
   # labels
-  lab wl$k m1 [expr {$xc}] 0.5
-  lab xc${k}_q li [expr {$XBL + 0.4}] $YQ
-  lab xc${k}_qb li [expr {$CW - $XBL - 0.4}] $YQ
+  mark wl$row m1 [expr {$centre}] 0.5
+  mark xc${row}_q li [expr {$X_BITLINE + 0.4}] $Y_STORAGE
+  mark xc${row}_qb li [expr {$WIDTH - $X_BITLINE - 0.4}] $Y_STORAGE
 }
 
-for {set k 0} {$k < $ROWS} {incr k} { bitcell $k }
+for {set row 0} {$row < $ROWS} {incr row} { bitcell $row }
 
 # ------------------------------------------------------------------------------
 # Array ends
@@ -145,611 +134,794 @@ for {set k 0} {$k < $ROWS} {incr k} { bitcell $k }
 # ends in a butted substrate tap and each pull-up diffusion in a butted well
 # tap. The pull-up runs 0.40 um further than the pull-down before its tap, so
 # that the n+ implants of the pull-down and of the well tap stay more than
-# 0.38 um apart and the implant generator draws no narrow bridge between them. y counts away from the
-# array. The rails in met2 run on past the end rows.
+# 0.38 um apart and the implant generator draws no narrow bridge between
+# them. y counts away from the array. The rails in met2 run on past the end
+# rows.
 
-proc array_end {y sy} {
-  global CW XPL XVS
-  place 0 $y $sy
-  set xc [expr {$CW / 2}]
-  m ndiff 0.50 0 1.76 0.145
-  m pdiff [expr {$XPL - 0.21}] 0 [expr {$XPL + 0.21}] 0.545
-  r nwell 2.10 0 [expr {$CW - 2.10}] 1.145
-  m psd 0.50 0.145 1.76 0.565
-  m nsd [expr {$XPL - 0.21}] 0.545 [expr {$XPL + 0.21}] 0.965
-  foreach {layer x yc} [list psc $XVS 0.355 nsc $XPL 0.755] {
-    m $layer [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-    m li [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
-    m li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $yc
+proc array_end {y flip} {
+  global WIDTH X_PULLUP X_VSS
+  place 0 $y $flip
+  set centre [expr {$WIDTH / 2}]
+  draw_mirrored ndiff 0.50 0 1.76 0.145
+  draw_mirrored pdiff [expr {$X_PULLUP - 0.21}] 0 [expr {$X_PULLUP + 0.21}] 0.545
+  draw nwell 2.10 0 [expr {$WIDTH - 2.10}] 1.145
+  draw_mirrored psd 0.50 0.145 1.76 0.565
+  draw_mirrored nsd [expr {$X_PULLUP - 0.21}] 0.545 [expr {$X_PULLUP + 0.21}] 0.965
+  foreach {layer x middle} [list psc $X_VSS 0.355 nsc $X_PULLUP 0.755] {
+    draw_mirrored $layer [expr {$x - 0.085}] [expr {$middle - 0.085}] [expr {$x + 0.085}] [expr {$middle + 0.085}]
+    draw_mirrored li [expr {$x - 0.165}] [expr {$middle - 0.085}] [expr {$x + 0.165}] [expr {$middle + 0.085}]
+    draw_mirrored li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $middle
   }
-  m m2 [expr {$XVS - 0.13}] 0 [expr {$XVS + 0.13}] 0.30
-  r m2 [expr {$xc - 0.13}] 0 [expr {$xc + 0.13}] 0.30
+  draw_mirrored m2 [expr {$X_VSS - 0.13}] 0 [expr {$X_VSS + 0.13}] 0.30
+  draw m2 [expr {$centre - 0.13}] 0 [expr {$centre + 0.13}] 0.30
 }
 array_end 0 -1
 array_end [expr {$ROWS * $PITCH}] 1
 place 0 0 1
 
 # ------------------------------------------------------------------------------
-# Precharge
-# ------------------------------------------------------------------------------
-# Above the array in one n-well: the equaliser with its gate across the
-# column's centre line, so that BL and BLB meet it alike, then the two
-# pull-ups mirrored on one gate line, their sources joined in met1 over the
-# vdd rail with a well tap between them.
-
-set XC      [expr {$CW / 2}]
-set XBLB    [expr {$CW - $XBL}]
-set YTOP    [expr {$ROWS * $PITCH}]
-set YWELL   [expr {$YTOP + 1.05}]
-set YEQ     [expr {$YWELL + 0.20 + $W_EQ / 2}]
-set YPB     [expr {$YEQ + $W_EQ / 2 + 0.45}]
-set YPG     [expr {$YPB + 0.46}]
-set YPV     [expr {$YPB + 0.92}]
-set XPRE    0.35
-
-r nwell 2.10 [expr {$YTOP + 0.895}] [expr {$CW - 2.10}] $YWELL
-r nwell 0 $YWELL $CW [expr {$YPV + 0.145 + 0.20}]
-
-# equaliser
-r pdiff [expr {$XC - 0.55}] [expr {$YEQ - $W_EQ / 2}] [expr {$XC + 0.55}] [expr {$YEQ + $W_EQ / 2}]
-r poly [expr {$XC - 0.075}] [expr {$YEQ - $W_EQ / 2 - 0.13}] [expr {$XC + 0.075}] $YPG
-foreach {x t} [list [expr {$XC - 0.33}] $XBL [expr {$XC + 0.33}] $XBLB] {
-  c pdc $x $YEQ
-  r li [expr {$x - 0.165}] [expr {$YEQ - 0.085}] [expr {$x + 0.165}] [expr {$YEQ + 0.085}]
-  c mcon $x $YEQ
-  stub $x $t $YEQ
-  via1 $t $YEQ
-}
-
-# pull-ups
-m pdiff $XPRE [expr {$YPB - 0.145}] [expr {$XPRE + $W_PRE}] [expr {$YPV + 0.145}]
-r poly [expr {$XPRE - 0.13}] [expr {$YPG - 0.075}] [expr {$CW - $XPRE + 0.13}] [expr {$YPG + 0.075}]
-set xs [expr {$XPRE + $W_PRE / 2}]
-foreach {x t} [list $xs $XBL [expr {$CW - $xs}] $XBLB] {
-  foreach y [list $YPB $YPV] {
-    c pdc $x $y
-    r li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    c mcon $x $y
-  }
-  stub $x $t $YPB
-  via1 $t $YPB
-}
-stub $xs [expr {$CW - $xs}] $YPV
-via1 $XC $YPV
-
-# gate contact and well tap on the centre line
-r poly [expr {$XC - 0.165}] [expr {$YPG - 0.135}] [expr {$XC + 0.165}] [expr {$YPG + 0.135}]
-c pc $XC $YPG
-r li [expr {$XC - 0.165}] [expr {$YPG - 0.085}] [expr {$XC + 0.165}] [expr {$YPG + 0.085}]
-c mcon $XC $YPG
-stub [expr {$XC - 0.10}] [expr {$XC + 0.10}] $YPG
-r nsd [expr {$XC - 0.30}] [expr {$YPV - 0.145}] [expr {$XC + 0.30}] [expr {$YPV + 0.145}]
-c nsc $XC $YPV
-r li [expr {$XC - 0.165}] [expr {$YPV - 0.085}] [expr {$XC + 0.165}] [expr {$YPV + 0.085}]
-c mcon $XC $YPV
-
-# rails up from the array
-foreach x [list $XBL $XBLB] { r m2 [expr {$x - 0.13}] $YTOP [expr {$x + 0.13}] [expr {$YPB + 0.16}] }
-r m2 [expr {$XC - 0.13}] $YTOP [expr {$XC + 0.13}] [expr {$YPV + 0.16}]
-lab pc_n m1 [expr {$XC + 0.12}] $YPG
-
-# ------------------------------------------------------------------------------
-# ------------------------------------------------------------------------------
 # Periphery drawing
 # ------------------------------------------------------------------------------
-# Below the array the write driver and the detector are drawn in rows. A row
-# holds an n strip and a p strip of diffusion across the column, with the
-# gates' poly vertical between them. Gates and diffusion nodes sit on one
-# lattice of LAT across the column, gates and nodes alternating, so that a
-# vertical wire at a gate and one at the next node keep their spacing in li,
-# met1 and met2. Within a row, li joins the nodes and met1 carries the rails
-# over the contact lines and a few joins. Between rows, nets run down lattice
-# columns in met2 and change columns on met3 tracks in the channels. Ports
-# leave at the bottom edge, most of them in met4.
+# Rows of an n strip and a p strip across the column, gates vertical. Gates
+# and nodes alternate on one lattice, so that wires on neighbouring lattice
+# columns keep their spacing in li, met1 and met2.
 
-set LAT 0.41
-proc X {k} { global XC LAT; return [expr {$XC + $LAT * $k}] }
+set LATTICE 0.41
+set CENTRE  [expr {$WIDTH / 2}]
+proc lattice {k} { global CENTRE LATTICE; return [expr {$CENTRE + $LATTICE * $k}] }
 
-# Painting in absolute um, corners in any order
-proc rr {layer x1 y1 x2 y2} {
+# Absolute painting
+proc rectangle {layer x1 y1 x2 y2} {
   if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
   if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-  box values [um $x1] [um $y1] [um $x2] [um $y2]
+  box values [micron $x1] [micron $y1] [micron $x2] [micron $y2]
   paint $layer
 }
-proc sq {layer x y hx {hy ""}} {
-  if {$hy eq ""} { set hy $hx }
-  rr $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+proc centred {layer x y half_x {half_y ""}} {
+  if {$half_y eq ""} { set half_y $half_x }
+  rectangle $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
-proc hw {layer y x1 x2 {w 0.14}} {
-  set h [expr {$w / 2}]
-  rr $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+proc horizontal {layer y x1 x2 {width 0.14}} {
+  set half [expr {$width / 2}]
+  rectangle $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
-proc vw {layer x y1 y2 {w 0.14}} {
-  set h [expr {$w / 2}]
-  rr $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+proc vertical {layer x y1 y2 {width 0.14}} {
+  set half [expr {$width / 2}]
+  rectangle $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Contacts and vias, each with its landing on both layers
-proc mc {x y} { sq mcon $x $y 0.085; sq li $x $y 0.085; sq m1 $x $y 0.13 0.16 }
-proc v1 {x y} { sq via $x $y 0.13; sq m1 $x $y 0.13 0.16; sq m2 $x $y 0.13 0.16 }
-proc v2 {x y} { sq via2 $x $y 0.14; sq m2 $x $y 0.14 0.185; sq m3 $x $y 0.165 }
-proc stack12 {x y} { mc $x $y; v1 $x $y }
-proc stack123 {x y} { mc $x $y; v1 $x $y; v2 $x $y }
-proc v3 {x y} { sq via3 $x $y 0.16; sq m3 $x $y 0.16 0.19; sq m4 $x $y 0.165 }
+# Wires through points
+proc route {layer width args} {
+  set half [expr {$width / 2}]
+  for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+    lassign [lrange $args $i [expr {$i + 3}]] x_from y_from x_to y_to
+    rectangle $layer [expr {min($x_from, $x_to) - $half}] [expr {min($y_from, $y_to) - $half}] \
+                     [expr {max($x_from, $x_to) + $half}] [expr {max($y_from, $y_to) + $half}]
+  }
+}
+proc li_route {args} { route li 0.17 {*}$args }
+proc m2_route {args} { route m2 0.14 {*}$args }
+proc m3_route {args} { route m3 0.30 {*}$args }
 
-# A via stack that lands alone on met3 needs the layer's minimum area
-proc v3big {x y} { v3 $x $y; sq m3 $x $y 0.165 0.37 }
+# Via stacks
+# Levels run 0 li to 4 met4. A stack through met3 stretches its met3 landing
+# to the layer's minimum area, since nothing else joins it there.
+
+proc via_stack {x y first last} {
+  for {set level $first} {$level < $last} {incr level} {
+    switch $level {
+      0 { centred mcon $x $y 0.085; centred li $x $y 0.085; centred m1 $x $y 0.13 0.16 }
+      1 { centred via $x $y 0.13; centred m1 $x $y 0.13 0.16; centred m2 $x $y 0.13 0.16 }
+      2 { centred via2 $x $y 0.14; centred m2 $x $y 0.14 0.185; centred m3 $x $y 0.165 }
+      3 { centred via3 $x $y 0.16; centred m3 $x $y 0.16 0.19; centred m4 $x $y 0.165 }
+    }
+  }
+  if {$first < 3 && $last == 4} { centred m3 $x $y 0.165 0.37 }
+}
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
-# A row is placed by the y of its n strip's edge on the gap (yg) and its
-# direction (sy = 1 puts the p strip above). u counts from that edge toward
-# the p strip. Contacts lie 0.145 from the gap edge of their strip, and the
-# rails in met1 cover the two contact lines.
+# A row is placed by the y of its n strip's gap edge and its direction (1 puts
+# the p strip above); u counts from that edge toward the p strip. Contacts lie
+# on the gap side of each strip, under the met1 rails. A gate that asks for
+# more width grows its strip away from the gap.
 
-proc row {name yg sy gap wn wp} {
+proc define_row {name y_gap direction gap n_width p_width} {
   global ROW
-  foreach {key value} [list yg $yg sy $sy gap $gap wn $wn wp $wp] { set ROW($name,$key) $value }
+  foreach {key value} [list y_gap $y_gap direction $direction gap $gap n_width $n_width p_width $p_width] {
+    set ROW($name,$key) $value
+  }
 }
-proc ry {name u} { global ROW; return [expr {$ROW($name,yg) + $ROW($name,sy) * $u}] }
-proc rowu {name what} {
+proc row_y {name u} { global ROW; return [expr {$ROW($name,y_gap) + $ROW($name,direction) * $u}] }
+proc row_offset {name what {width ""}} {
   global ROW
-  set g $ROW($name,gap); set wn $ROW($name,wn); set wp $ROW($name,wp)
+  set gap $ROW($name,gap)
   switch $what {
-    nc     { return -0.145 }
-    pc     { return [expr {$g + 0.145}] }
-    npad   { return [expr {-($wn + 0.32)}] }
-    ppad   { return [expr {$g + $wp + 0.32}] }
-    gpad   { return 0.28 }
-    gpadp  { return [expr {$g - 0.32}] }
-    nedge  { return [expr {-($wn + 0.485)}] }
+    n_contact { return -0.145 }
+    p_contact { return [expr {$gap + 0.145}] }
+    n_pad     { if {$width eq ""} { set width $ROW($name,n_width) }; return [expr {-($width + 0.32)}] }
+    p_pad     { if {$width eq ""} { set width $ROW($name,p_width) }; return [expr {$gap + $width + 0.32}] }
+    gap_pad   { return 0.28 }
+    gap_pad_p { return [expr {$gap - 0.32}] }
   }
 }
-proc rowy {name what} { return [ry $name [rowu $name $what]] }
+proc row_level {name what {width ""}} { return [row_y $name [row_offset $name $what $width]] }
 
-# Substrate and well taps in a row's two strips, contacted under the rails
-proc taps {name x1 x2 {xs {}}} {
-  global ROW
-  set g $ROW($name,gap)
-  rr psd $x1 [ry $name -0.42] $x2 [ry $name 0]
-  rr nsd $x1 [ry $name $g] $x2 [ry $name [expr {$g + 0.42}]]
-  foreach x $xs {
-    foreach {type u} [list psc -0.145 nsc [expr {$g + 0.145}]] {
-      set y [ry $name $u]
-      sq $type $x $y 0.085; sq li $x $y 0.085 0.17; sq mcon $x $y 0.085
-    }
-  }
-}
-
-# Rails across the column: vss over the n contacts, vdd over the p contacts
+# Rails across the column
 proc rails {name} {
-  global ROW CW
-  set g $ROW($name,gap)
-  rr m1 0 [ry $name -0.26] $CW [ry $name -0.03]
-  rr m1 0 [ry $name [expr {$g + 0.03}]] $CW [ry $name [expr {$g + 0.26}]]
+  global ROW WIDTH
+  set gap $ROW($name,gap)
+  if {$ROW($name,n_width) > 0} { rectangle m1 0 [row_y $name -0.26] $WIDTH [row_y $name -0.03] }
+  if {$ROW($name,p_width) > 0} { rectangle m1 0 [row_y $name [expr {$gap + 0.03}]] $WIDTH [row_y $name [expr {$gap + 0.26}]] }
+}
+
+# Tap under a strip's rail
+proc tap {name side x1 x2 contacts} {
+  global ROW
+  set gap $ROW($name,gap)
+  if {$side eq "n"} {
+    set layer psd; set cut psc; set u_low -0.42; set u_high 0; set u -0.145
+  } else {
+    set layer nsd; set cut nsc; set u_low $gap; set u_high [expr {$gap + 0.42}]; set u [expr {$gap + 0.145}]
+  }
+  rectangle $layer $x1 [row_y $name $u_low] $x2 [row_y $name $u_high]
+  foreach x $contacts {
+    set y [row_y $name $u]
+    centred $cut $x $y 0.085; centred li $x $y 0.085 0.17; centred mcon $x $y 0.085
+  }
 }
 
 # ------------------------------------------------------------------------------
 # Stacks
 # ------------------------------------------------------------------------------
-# A stack is a list that alternates node and gate entries from lattice point
-# k0 on. A node entry is n:p, each side a net (contacted), - (diffusion
-# without contact) or empty (no diffusion). A gate entry is a net for a gate
-# common to both strips, or n/p for separate gates; an empty side has none.
-# A gate net ends in @n, @p or @g for its pad: beyond the n strip, beyond the
-# p strip or in the gap. mirror = 1 reads the list from right to left.
+# A stack alternates node and gate entries from lattice point first on. A
+# node entry is n:p, each side a net, - (diffusion, no contact) or empty. A
+# gate entry is one net for both strips or n/p, ending in @n, @p or @g for a
+# pad beyond the n strip, beyond the p strip or in the gap; =W sets that
+# side's width and ~L the gate's length. Pads are kept in PAD(row,k,side).
+# A gate longer than the lattice allows leans away from its contacted
+# neighbour, keeping 0.055 um to that contact.
 
-proc stack {name k0 wn wp items {mirror 0}} {
-  global ROW
-  set g $ROW($name,gap)
-  set dir [expr {$mirror ? -1 : 1}]
-  set n [llength $items]
-  # node and gate entries by lattice point
-  set nodes {}
-  set gates {}
-  for {set i 0} {$i < $n} {incr i} {
-    set k [expr {$k0 + $dir * $i}]
-    if {$i % 2 == 0} { lappend nodes $k [lindex $items $i] } else { lappend gates $k [lindex $items $i] }
-  }
-  # diffusion runs, one strip at a time
-  foreach side {n p} w [list $wn $wp] ulo [list [expr {-$wn}] $g] uhi [list 0 [expr {$g + $wp}]] \
-          diff {ndiff pdiff} dc {ndc pdc} rail {vss vdd} uc [list -0.145 [expr {$g + 0.145}]] {
-    if {$w == 0} { continue }
-    set prev ""; set start ""
-    for {set i 0} {$i < [llength $nodes]} {incr i 2} {
-      set k [lindex $nodes $i]
-      set entry [lindex $nodes [expr {$i + 1}]]
-      set net [lindex [split $entry :] [expr {$side eq "n" ? 0 : 1}]]
-      # a run ends at a missing node, or across an empty gate between different nets
-      set gate ""
-      if {$i > 0} {
-        set gentry [lindex $gates [expr {$i - 1}]]
-        set gate [gateside $gentry $side]
-      }
-      set joined [expr {$prev ne "" && $net ne "" && ($gate ne "" || $net eq $prev)}]
-      if {!$joined} {
-        if {$start ne ""} { diffrun $name $diff $start $last $ulo $uhi }
-        set start [expr {$net ne "" ? $k : ""}]
-      }
-      if {$net ne ""} { set last $k }
-      set prev $net
-      if {$net ne "" && $net ne "-"} {
-        set x [X $k]; set y [ry $name $uc]
-        sq $dc $x $y 0.085
-        sq li $x $y 0.085 0.17
-        if {$net eq $rail} { sq mcon $x $y 0.085 }
-      }
-    }
-    if {$start ne ""} { diffrun $name $diff $start $last $ulo $uhi }
-  }
-  # gates, each with its pad
-  for {set i 0} {$i < [llength $gates]} {incr i 2} {
-    set k [lindex $gates $i]
-    set entry [lindex $gates [expr {$i + 1}]]
-    set gn [gateside $entry n]; set gp [gateside $entry p]
-    set x [X $k]
-    if {$gn ne "" && $gn eq $gp} {
-      gatepoly $name $k [expr {-$wn - 0.13}] [expr {$g + $wp + 0.13}] $gn both
-    } else {
-      if {$gn ne ""} { gatepoly $name $k [expr {-$wn - 0.13}] 0.13 $gn n }
-      if {$gp ne ""} { gatepoly $name $k [expr {$g - 0.13}] [expr {$g + $wp + 0.13}] $gp p }
-    }
+proc gate_field {spec field} {
+  if {$spec eq ""} { return "" }
+  regexp {^([^@]+)@([npg])(=([0-9.]+))?(~([0-9.]+))?$} $spec -> net pad - width - length
+  switch $field {
+    net    { return $net }
+    pad    { return $pad }
+    width  { return $width }
+    length { return [expr {$length eq "" ? 0.15 : $length}] }
   }
 }
-
-proc gateside {entry side} {
+proc gate_side {entry side} {
   if {[string first / $entry] < 0} { return $entry }
   return [lindex [split $entry /] [expr {$side eq "n" ? 0 : 1}]]
 }
-
-proc diffrun {name diff k1 k2 ulo uhi} {
-  set xa [expr {min([X $k1], [X $k2]) - 0.125}]
-  set xb [expr {max([X $k1], [X $k2]) + 0.125}]
-  rr $diff $xa [ry $name $ulo] $xb [ry $name $uhi]
+proc node_side {entry side} { return [lindex [split $entry :] [expr {$side eq "n" ? 0 : 1}]] }
+proc side_width {name side spec} {
+  global ROW
+  set width [gate_field $spec width]
+  if {$width eq ""} { set width $ROW($name,[expr {$side eq "n" ? "n_width" : "p_width"}]) }
+  return $width
+}
+proc strip_band {name side width} {
+  global ROW
+  set gap $ROW($name,gap)
+  if {$side eq "n"} { return [list [expr {-$width}] 0] }
+  return [list $gap [expr {$gap + $width}]]
 }
 
-# Gate poly from ulo to uhi, stretched to its pad
-proc gatepoly {name k ulo uhi spec kind} {
-  set where [lindex [split $spec @] 1]
+proc transistor_stack {name first items} {
+  global ROW
+  set gap $ROW($name,gap)
+  set count [llength $items]
+  set nodes {}; set gates {}
+  for {set i 0} {$i < $count} {incr i} {
+    set k [expr {$first + $i}]
+    if {$i % 2 == 0} { lappend nodes $k [lindex $items $i] } else { lappend gates $k [lindex $items $i] }
+  }
+  set node_count [expr {[llength $nodes] / 2}]
+
+  # diffusion and contacts
+  foreach side {n p} diffusion {ndiff pdiff} cut {ndc pdc} rail {vss vdd} {
+    if {$ROW($name,[expr {$side eq "n" ? "n_width" : "p_width"}]) == 0} { continue }
+    set run {}; set previous ""
+    for {set i 0} {$i <= $node_count} {incr i} {
+      set net [expr {$i < $node_count ? [node_side [lindex $nodes [expr {2 * $i + 1}]] $side] : ""}]
+      set spec [expr {$i > 0 && $i < $node_count ? [gate_side [lindex $gates [expr {2 * $i - 1}]] $side] : ""}]
+      set joined [expr {$previous ne "" && $net ne "" && ($spec ne "" || $net eq $previous)}]
+      if {!$joined && [llength $run] > 0} { diffusion_run $name $side $diffusion $run $nodes $gates; set run {} }
+      if {$net ne ""} { lappend run $i }
+      set previous $net
+    }
+    for {set i 0} {$i < $node_count} {incr i} {
+      set k [lindex $nodes [expr {2 * $i}]]
+      set net [node_side [lindex $nodes [expr {2 * $i + 1}]] $side]
+      if {$net eq "" || $net eq "-"} { continue }
+      set x [lattice $k]; set y [row_level $name ${side}_contact]
+      centred $cut $x $y 0.085
+      centred li $x $y 0.085 0.17
+      if {$net eq $rail} { centred mcon $x $y 0.085 }
+    }
+  }
+
+  # gates and pads
+  for {set i 0} {$i < [llength $gates] / 2} {incr i} {
+    set k [lindex $gates [expr {2 * $i}]]
+    set entry [lindex $gates [expr {2 * $i + 1}]]
+    set spec_n [gate_side $entry n]; set spec_p [gate_side $entry p]
+    set left  [lindex $nodes [expr {2 * $i + 1}]]
+    set right [lindex $nodes [expr {2 * $i + 3}]]
+    set width_n [side_width $name n $spec_n]; set width_p [side_width $name p $spec_p]
+    set common [expr {$spec_n ne "" && [gate_field $spec_n net] eq [gate_field $spec_p net] && [gate_field $spec_n pad] eq [gate_field $spec_p pad]}]
+    if {$common} {
+      gate_poly $name $k [expr {-$width_n - 0.13}] [expr {$gap + $width_p + 0.13}] $spec_n both $left $right
+    } else {
+      if {$spec_n ne ""} { gate_poly $name $k [expr {-$width_n - 0.13}] 0.13 $spec_n n $left $right }
+      if {$spec_p ne ""} { gate_poly $name $k [expr {$gap - 0.13}] [expr {$gap + $width_p + 0.13}] $spec_p p $left $right }
+    }
+  }
+}
+
+# Diffusion of joined nodes
+proc diffusion_run {name side diffusion run nodes gates} {
+  set legs {}
+  for {set j 0} {$j + 1 < [llength $run]} {incr j} {
+    set i [lindex $run $j]
+    set spec [gate_side [lindex $gates [expr {2 * $i + 1}]] $side]
+    set k1 [lindex $nodes [expr {2 * $i}]]; set k2 [lindex $nodes [expr {2 * $i + 2}]]
+    lappend legs $k1 $k2 [side_width $name $side $spec]
+  }
+  set k_first [lindex $nodes [expr {2 * [lindex $run 0]}]]
+  set k_last  [lindex $nodes [expr {2 * [lindex $run end]}]]
+  set width_first [expr {[llength $legs] ? [lindex $legs 2] : [side_width $name $side ""]}]
+  set width_last  [expr {[llength $legs] ? [lindex $legs end] : [side_width $name $side ""]}]
+  lappend legs $k_first $k_first $width_first $k_last $k_last $width_last
+  set index 0
+  foreach {k1 k2 width} $legs {
+    lassign [strip_band $name $side $width] u_low u_high
+    set x1 [lattice $k1]; set x2 [lattice $k2]
+    if {$index == [llength $legs] / 3 - 2} { set x1 [expr {$x1 - 0.125}] }
+    if {$index == [llength $legs] / 3 - 1} { set x2 [expr {$x2 + 0.125}] }
+    rectangle $diffusion $x1 [row_y $name $u_low] $x2 [row_y $name $u_high]
+    incr index
+  }
+}
+
+# Gate poly with its pad
+proc gate_poly {name k u_low u_high spec kind left right} {
+  global LATTICE PAD
+  set where [gate_field $spec pad]
+  set length [gate_field $spec length]
   switch $where {
-    n { set up [rowu $name npad] }
-    p { set up [rowu $name ppad] }
-    g { set up [expr {$kind eq "p" ? [rowu $name gpadp] : [rowu $name gpad]}] }
+    n { set pad [row_offset $name n_pad [side_width $name n $spec]] }
+    p { set pad [row_offset $name p_pad [side_width $name p $spec]] }
+    g { set pad [expr {$kind eq "p" ? [row_offset $name gap_pad_p] : [row_offset $name gap_pad]}] }
   }
-  set ulo [expr {min($ulo, $up)}]; set uhi [expr {max($uhi, $up)}]
-  set x [X $k]
-  rr poly [expr {$x - 0.075}] [ry $name $ulo] [expr {$x + 0.075}] [ry $name $uhi]
-  set y [ry $name $up]
-  sq poly $x $y 0.135 0.165
-  sq pc $x $y 0.085
-  sq li $x $y 0.085 0.17
+  set u_low [expr {min($u_low, $pad)}]; set u_high [expr {max($u_high, $pad)}]
+  set x [lattice $k]
+  set sides [expr {$kind eq "both" ? {n p} : $kind}]
+  set contacted_left 0; set contacted_right 0
+  foreach side $sides {
+    if {[node_side $left $side] ni {"" -}} { set contacted_left 1 }
+    if {[node_side $right $side] ni {"" -}} { set contacted_right 1 }
+  }
+  set reach [expr {$LATTICE - 0.14}]
+  if {$length <= 0.15 || ($contacted_left && $contacted_right)} {
+    set x1 [expr {$x - $length / 2}]; set x2 [expr {$x + $length / 2}]
+  } elseif {$contacted_right} {
+    set x2 [expr {$x + $reach}]; set x1 [expr {$x2 - $length}]
+  } else {
+    set x1 [expr {$x - $reach}]; set x2 [expr {$x1 + $length}]
+  }
+  rectangle poly $x1 [row_y $name $u_low] $x2 [row_y $name $u_high]
+  set y [row_y $name $pad]
+  centred poly $x $y 0.135 0.165
+  centred pc $x $y 0.085
+  centred li $x $y 0.085 0.17
+  foreach side $sides { set PAD($name,$k,$side) [list $x $y] }
+}
+proc pad_y {name k {side n}} { global PAD; return [lindex $PAD($name,$k,$side) 1] }
+
+# ------------------------------------------------------------------------------
+# Row P: precharge and the write driver's inverters
+# ------------------------------------------------------------------------------
+# The n strip sits 0.34 um below the array end's n-well, which it must clear.
+
+set Y_ARRAY_WELL   -1.145
+
+set PRECHARGE_WIDTH 0.42
+set EQUALISER_WIDTH 0.42
+set INVERTER_WIDTH  0.42
+
+define_row P [expr {$Y_ARRAY_WELL - 0.34 - $INVERTER_WIDTH}] -1 0.70 $INVERTER_WIDTH $INVERTER_WIDTH
+transistor_stack P -5 [list dnw:dnw d@g vss:vdd /pc_n@p=$PRECHARGE_WIDTH :bl /pc_n@p=$EQUALISER_WIDTH \
+                            :blb /pc_n@p=$PRECHARGE_WIDTH vss:vdd wen@g wn:wn]
+rails P
+
+# inverter outputs
+foreach k {-5 5} { li_route [lattice $k] [row_level P n_contact] [lattice $k] [row_level P p_contact] }
+
+# pc_n gates to met4
+set y_pc_n [pad_y P -2 p]
+li_route [lattice 0] [pad_y P 0 p] [lattice 0] $y_pc_n
+li_route [lattice -2] $y_pc_n [lattice 4] $y_pc_n
+via_stack [lattice 4] $y_pc_n 0 4
+
+# bitlines from the array
+set X_BITLINE_RIGHT [expr {$WIDTH - $X_BITLINE}]
+set y_bitline_stack [row_y P 0.35]
+foreach k {-1 1} x_array [list $X_BITLINE $X_BITLINE_RIGHT] {
+  vertical m2 $x_array -0.20 0.05 0.28
+  via_stack $x_array -0.20 2 3
+  via_stack [lattice $k] -0.20 2 3
+  m3_route $x_array -0.20 [lattice $k] -0.20
+  li_route [lattice $k] [row_level P p_contact] [lattice $k] $y_bitline_stack
+  via_stack [lattice $k] $y_bitline_stack 0 2
 }
 
-# Wiring helpers on the lattice: li and met1 at the 0.17 and 0.14 minimum
-proc liv {x y1 y2} { vw li $x $y1 $y2 0.17 }
-proc lih {y x1 x2} { hw li $y $x1 $x2 0.17 }
-proc m1v {x y1 y2} { vw m1 $x $y1 $y2 0.14 }
-proc m1h {y x1 x2} { hw m1 $y $x1 $x2 0.14 }
-proc m2v {x y1 y2} { vw m2 $x $y1 $y2 0.14 }
-proc m2h {y x1 x2} { hw m2 $y $x1 $x2 0.14 }
-proc m3v {x y1 y2} { vw m3 $x $y1 $y2 0.30 }
-proc m3h {y x1 x2} { hw m3 $y $x1 $x2 0.30 }
-proc m4v {x y1 y2} { vw m4 $x $y1 $y2 0.30 }
-
-# Paths through a list of points, each leg horizontal or vertical
-proc lipath {args} { path li 0.17 {*}$args }
-proc path {layer w args} {
-  set h [expr {$w / 2}]
-  set pts $args
-  for {set i 0} {$i + 3 < [llength $pts]} {incr i 2} {
-    lassign [lrange $pts $i [expr {$i + 3}]] xa ya xb yb
-    if {$xa == $xb} { rr $layer [expr {$xa - $h}] [expr {min($ya, $yb) - $h}] [expr {$xa + $h}] [expr {max($ya, $yb) + $h}]
-    } else { rr $layer [expr {min($xa, $xb) - $h}] [expr {$ya - $h}] [expr {max($xa, $xb) + $h}] [expr {$ya + $h}] }
-  }
+# supplies from the array
+set Y_VSS_STRAP -0.75
+foreach x [list $X_VSS [expr {$WIDTH - $X_VSS}]] {
+  vertical m2 $x -0.20 $Y_VSS_STRAP
+  via_stack $x $Y_VSS_STRAP 1 2
 }
+rectangle m1 [expr {[lattice -7] - 0.13}] [expr {$Y_VSS_STRAP - 0.13}] [expr {$WIDTH - $X_VSS + 0.15}] [expr {$Y_VSS_STRAP + 0.13}]
+via_stack [lattice -7] $Y_VSS_STRAP 1 2
+vertical m2 [lattice 0] -0.20 [row_level P p_contact]
+via_stack [lattice 0] [row_level P p_contact] 1 2
+
+# d and wen gates
+via_stack [lattice -4] [pad_y P -4] 0 4
+via_stack [lattice 4] [pad_y P 4] 0 3
+m3_route [lattice 0] [pad_y P 4] [lattice 4] [pad_y P 4]
+via_stack [lattice 0] [pad_y P 4] 3 4
+
+# dnw toward the driver
+via_stack [lattice -5] $y_bitline_stack 0 2
 
 # ------------------------------------------------------------------------------
 # Row A: write driver
 # ------------------------------------------------------------------------------
-# Both halves mirror each other about the centre line. Each pull-down pair
-# runs from vss to its bitline on one n strip, and above it the enable
-# pull-up and the cross-coupled pull-up share ph. BL reaches the gate of the
-# right pull-up over the p strip in li, and BLB the gate of the left one in
-# the gap in met1.
+# The enable pull-up is drawn as two halves, one in each mirrored half.
 
-row A -3.025 1 1.0 1.0 0.42
-stack A -5 1.0 0.42 {vss:vdd dnw@n/wn@p -:ph wen@n/blb@g bl:bl {} blb:blb wen@n/bl@p -:ph d@n/wn@p vss:vdd}
+set WRITE_PULLDOWN_WIDTH 1.0
+set WRITE_PULLUP_WIDTH   0.84      ;# cross-coupled pull-ups, and each half of the enable pull-up
+
+set y_a_pads [expr {[pad_y P -2 p] - 0.54}]
+define_row A [expr {$y_a_pads - (1.0 + $WRITE_PULLUP_WIDTH + 0.32)}] 1 1.0 $WRITE_PULLDOWN_WIDTH $WRITE_PULLUP_WIDTH
+transistor_stack A -5 {vss:vdd dnw@n/wn@p -:ph wen@n/blb@g bl:bl {} blb:blb wen@n/bl@p -:ph d@n/wn@p vss:vdd}
 rails A
 
-lipath [X -1] [rowy A nc] [X -1] [rowy A pc] [X -1] [rowy A ppad] [X 2] [rowy A ppad]
-lipath [X 1] [rowy A nc] [X 1] [rowy A pc]
-mc [X 1] [ry A 0.68]; mc [X -2] [ry A 0.68]
-m1h [ry A 0.68] [X -2] [X 1]
-vw m1 [X 1] [ry A 0.30] [ry A 0.68] 0.26
+# bitline joins and cross gates
+li_route [lattice -1] [row_level A n_contact] [lattice -1] [row_level A p_contact] [lattice -1] [row_level A p_pad] [lattice 2] [row_level A p_pad]
+li_route [lattice 1] [row_level A n_contact] [lattice 1] [row_level A p_contact]
+foreach k {1 -2} { via_stack [lattice $k] [row_y A 0.68] 0 1 }
+horizontal m1 [row_y A 0.68] [lattice -2] [lattice 1]
+vertical m1 [lattice 1] [row_y A 0.30] [row_y A 0.68] 0.26
 
-# ph in met3 across the gap, clear of the bitlines' met2
-foreach k {-3 3} { lipath [X $k] [rowy A pc] [X $k] [ry A 0.72]; stack123 [X $k] [ry A 0.72] }
-m3h [ry A 0.72] [X -3] [X 3]
+# ph across the gap
+foreach k {-3 3} {
+  li_route [lattice $k] [row_level A p_contact] [lattice $k] [row_y A 0.72]
+  via_stack [lattice $k] [row_y A 0.72] 0 3
+}
+m3_route [lattice -3] [row_y A 0.72] [lattice 3] [row_y A 0.72]
 
-# wn to both enable gates, and the two wen pads joined
-foreach k {-4 4} { mc [X $k] [rowy A ppad] }
-m1h [rowy A ppad] [X -5] [X 4]
-v1 [X -5] [rowy A ppad]
-foreach k {-2 2 4} { mc [X $k] [rowy A npad] }
-m1h [rowy A npad] [X -2] [X 2]
-stack12 [X -4] [rowy A npad]
-foreach k {0 4} { v1 [X $k] [rowy A npad]; v2 [X $k] [rowy A npad]; v3big [X $k] [rowy A npad] }
+# wn to the enable gates
+foreach k {-4 4} { via_stack [lattice $k] [row_level A p_pad] 0 1 }
+horizontal m1 [row_level A p_pad] [lattice -4] [lattice 5]
+li_route [lattice 5] [row_level P p_contact] [lattice 5] [row_level A p_pad]
+via_stack [lattice 5] [row_level A p_pad] 0 1
 
-# bitlines: from the array's rails in met3, then straight down in met2
-foreach k {-1 1} xr [list $XBL $XBLB] {
-  vw m2 $xr -0.20 0.05 0.28
-  v2 $xr -0.20
-  v2 [X $k] -0.20
-  m3h -0.20 $xr [X $k]
-  stack12 [X $k] [ry A 0.30]
+# bitlines
+foreach k {-1 1} { via_stack [lattice $k] [row_y A 0.30] 0 2 }
+
+# vdd down the centre
+vertical m2 [lattice 0] [row_level P p_contact] [row_level A p_contact]
+via_stack [lattice 0] [row_level A p_contact] 1 2
+
+# wen pads
+set y_a_gates [row_level A n_pad]
+foreach k {-2 2} { via_stack [lattice $k] $y_a_gates 0 1 }
+horizontal m1 $y_a_gates [lattice -2] [lattice 2]
+via_stack [lattice 0] $y_a_gates 1 4
+
+# dnw
+via_stack [lattice -4] $y_a_gates 0 2
+m2_route [lattice -5] $y_bitline_stack [lattice -5] $y_a_gates [lattice -4] $y_a_gates
+
+rectangle nwell 0 [row_y P 0.52] $WIDTH [row_y A 0.82]
+
+# ------------------------------------------------------------------------------
+# Weak reset nfets
+# ------------------------------------------------------------------------------
+# Too long for a lattice row, the long nfets of tr and fr stand as vertical
+# fingers at the column edges from the driver's vss rail down. Their length
+# sets how far row T sits below the driver.
+
+set WEAK_WIDTH  0.42
+set WEAK_LENGTH 3.0
+set WEAK_INSET  0.41               ;# finger centre from the column edge
+
+proc weak_finger {x y_top} {
+  global WEAK_WIDTH WEAK_LENGTH
+  set half [expr {$WEAK_WIDTH / 2}]
+  set y_gate [expr {$y_top - 0.14}]
+  set y_bottom [expr {$y_gate - $WEAK_LENGTH - 0.14}]
+  rectangle ndiff [expr {$x - $half}] [expr {$y_top + 0.125}] [expr {$x + $half}] [expr {$y_bottom - 0.125}]
+  foreach y [list $y_top $y_bottom] { centred ndc $x $y 0.085; centred li $x $y 0.085 0.17; centred mcon $x $y 0.085 }
+  centred m1 $x $y_bottom 0.13 0.16
+  rectangle poly [expr {$x - $half - 0.13}] $y_gate [expr {$x + $half + 0.13}] [expr {$y_gate - $WEAK_LENGTH}]
+  return $y_bottom
+}
+proc weak_gate_pad {x y inward} {
+  global WEAK_WIDTH
+  set pad_x [expr {$x + $inward * ($WEAK_WIDTH / 2 + 0.19 + 0.085)}]
+  rectangle poly $x [expr {$y - 0.165}] [expr {$pad_x + $inward * 0.135}] [expr {$y + 0.165}]
+  centred pc $pad_x $y 0.085
+  centred li $pad_x $y 0.085 0.17
+  via_stack $pad_x $y 0 1
+  return $pad_x
 }
 
-# supplies from the array: vdd down the centre, vss along the strap
-v1 $XC [rowy A pc]
-m2v $XC [rowy A pc] -0.10
-foreach x [list $XVS [expr {$CW - $XVS}]] { m2v $x -0.75 -0.20; v1 $x -0.75 }
-rr m1 [expr {[X -7] - 0.13}] -0.88 [expr {$CW - $XVS + 0.15}] -0.62
-v1 [X -7] -0.75
-rr nwell 0 [ry A 0.82] $CW -1.145
+set y_weak_top    [row_level A n_contact]
+set x_weak_left   $WEAK_INSET
+set x_weak_right  [expr {$WIDTH - $WEAK_INSET}]
+set y_weak_bottom [weak_finger $x_weak_left $y_weak_top]
+weak_finger $x_weak_right $y_weak_top
 
 # ------------------------------------------------------------------------------
-# Row B: bitline latch
-# ------------------------------------------------------------------------------
-# f = NOR(bl, t) on the left half and t = NOR(blb, f) on the right, with the
-# bitline gates' pads side by side in the gap. Each output reaches the other
-# half's gate round one side of the row in li.
-
-row B -5.585 -1 0.6 0.42 0.84
-stack B -4 0.42 0.84 {vss:f t@p f:- bl@g vss:vdd blb@g t:- f@n vss:t}
-rails B
-lipath [X -2] [rowy B nc] [X -2] [ry B 0.3] [X -4] [ry B 0.3] [X -4] [rowy B pc]
-lipath [X -2] [rowy B nc] [X -2] [rowy B npad] [X 3] [rowy B npad]
-lipath [X 2] [rowy B nc] [X 2] [ry B 0.3] [X 4] [ry B 0.3] [X 4] [rowy B pc]
-lipath [X 4] [rowy B pc] [X 4] [rowy B ppad] [X -3] [rowy B ppad]
-foreach k {-1 1} { stack12 [X $k] [ry B 0.28]; m2v [X $k] [ry B 0.28] -0.20 }
-stack12 [X -2] [ry B 0.3]
-stack12 [X -3] [rowy B ppad]
-
-# ------------------------------------------------------------------------------
-# Channel B-C
+# Channel A-T
 # ------------------------------------------------------------------------------
 
-set y1 [expr {[rowy B ppad] - 0.50}]
-set y2 [expr {$y1 - 0.70}]
-# dnw up to the driver, f across to its column, wn up to the driver
-foreach {k1 k2 y} [list -6 -4 $y1 -2 -1 $y1 -5 5 $y2] { v2 [X $k1] $y; v2 [X $k2] $y; m3h $y [X $k1] [X $k2] }
-rr m2 [expr {[X -2] - 0.14}] [expr {$y1 - 0.185}] [expr {[X -1] + 0.14}] [expr {$y1 + 0.185}]
-rr m3 [expr {[X -2] - 0.165}] [expr {$y1 - 0.165}] [expr {[X -1] + 0.165}] [expr {$y1 + 0.165}]
-m2v [X -4] [rowy A npad] $y1
-m2v [X -2] [ry B 0.3] $y1
-m2v [X -5] [rowy A ppad] $y2
+set y_d_jog       [expr {$y_a_gates - 0.85}]
+set y_t_pads      [expr {$y_weak_bottom - 0.40}]
+set y_bitline_jog [expr {$y_t_pads + 0.70}]
+
+# d to the driver
+via_stack [lattice -4] $y_d_jog 3 4
+m3_route [lattice -4] $y_d_jog [lattice 4] $y_d_jog
+via_stack [lattice 4] $y_d_jog 2 3
+via_stack [lattice 4] $y_a_gates 0 2
+vertical m2 [lattice 4] $y_d_jog $y_a_gates
+
+# bitlines out to the set pull-ups
+foreach k {-1 1} outer {-4 4} {
+  vertical m2 [lattice $k] -0.20 $y_bitline_jog
+  via_stack [lattice $k] $y_bitline_jog 2 3
+  via_stack [lattice $outer] $y_bitline_jog 2 3
+  m3_route [lattice $k] $y_bitline_jog [lattice $outer] $y_bitline_jog
+}
+
+# weak gates to vdd
+set x_tie_left  [weak_gate_pad $x_weak_left $y_d_jog 1]
+weak_gate_pad $x_weak_right $y_d_jog -1
+horizontal m1 $y_d_jog $x_tie_left [lattice 7]
+via_stack [lattice 7] $y_d_jog 1 2
 
 # ------------------------------------------------------------------------------
-# Row C: data inverters and the write enable inverter
+# Row T: rails t and f
 # ------------------------------------------------------------------------------
-# The two inverters of d share their vss and vdd contacts. Taps for the
-# n-well above and the substrate sit between the stacks.
+# Mirrored about the centre line, f under bl and t under blb. The p strip
+# takes the other lattice parity from the n strip, so that no column holds
+# two gates and every pad fits in the gap.
 
-row C [expr {$y2 - 0.40 - 1.27}] 1 0.85 0.42 0.42
-stack C -7 0.42 0.42 {dnw:dnw d@n vss:vdd d@n dn:dn}
-stack C 3 0.42 0.42 {vss:vdd wen@n wn:wn}
-rails C
-taps C [expr {[X -1] - 0.1}] [expr {[X 1] + 0.1}] [list [X 0]]
-lipath [X -7] [rowy C nc] [X -7] [rowy C pc]
-lipath [X -7] [ry C 0.3] [X -6] [ry C 0.3]
-stack12 [X -6] [ry C 0.3]
-m2v [X -6] [ry C 0.3] $y1
-lipath [X -3] [rowy C nc] [X -3] [rowy C pc]
-lipath [X -3] [ry C 0.3] [X -2] [ry C 0.3]
-stack12 [X -2] [ry C 0.3]
-lipath [X 5] [rowy C nc] [X 5] [rowy C pc]
-stack12 [X 5] [ry C 0.3]
-m2v [X 5] [ry C 0.3] $y2
-foreach k {-6 -4 4} { stack12 [X $k] [rowy C npad] }
-rr nwell 0 [ry B 0.42] $CW [ry C 0.42]
+set SET_WIDTH       0.84           ;# bitline-gated pull-ups
+set FEEDBACK_WIDTH  0.84           ;# pull-ups gated by the other rail
+set RAIL_NFET_WIDTH 0.42           ;# hold, keeper and reset nfets
+
+set T_GAP 2.0
+define_row T [expr {$y_t_pads - ($RAIL_NFET_WIDTH + 0.32)}] -1 $T_GAP $RAIL_NFET_WIDTH $FEEDBACK_WIDTH
+transistor_stack T -6 {f: dnn@n/ fr: pc@n/ f: t@g/ vss: f@g/ t: pc@n/ tr: dnn@n/ t:}
+transistor_stack T -5 [list :vdd /bl@g=$SET_WIDTH :- /t@g :f {} :t /f@g :- /blb@g=$SET_WIDTH :vdd]
+rails T
+
+# gap tracks, clear of the pads' landings
+set y_f_track [row_y T 0.74]
+set y_t_track [row_y T 1.20]
+
+# f track and column
+via_stack [lattice 1] [pad_y T 1] 0 2
+vertical m1 [lattice 1] [pad_y T 1] $y_f_track
+via_stack [lattice 1] $y_f_track 1 2
+foreach k {-6 -2} { li_route [lattice $k] [row_level T n_contact] [lattice $k] $y_f_track }
+li_route [lattice -1] [row_level T p_contact] [lattice -1] $y_f_track
+foreach k {-6 -2 -1} { via_stack [lattice $k] $y_f_track 0 1 }
+horizontal m1 $y_f_track [lattice -6] [lattice 1]
+via_stack [lattice 2] [pad_y T 2 p] 0 2
+m2_route [lattice 2] [pad_y T 2 p] [lattice 1] [pad_y T 2 p]
+
+# t track and column
+via_stack [lattice -1] [pad_y T -1] 0 2
+via_stack [lattice -1] $y_t_track 1 2
+foreach k {6 2} { li_route [lattice $k] [row_level T n_contact] [lattice $k] $y_t_track }
+li_route [lattice 1] [row_level T p_contact] [lattice 1] $y_t_track
+foreach k {6 2 1} { via_stack [lattice $k] $y_t_track 0 1 }
+horizontal m1 $y_t_track [lattice -1] [lattice 6]
+via_stack [lattice -2] [pad_y T -2 p] 0 2
+m2_route [lattice -2] [pad_y T -2 p] [lattice -1] [pad_y T -2 p]
+
+# bitline gates
+foreach k {-4 4} {
+  via_stack [lattice $k] [pad_y T $k p] 0 2
+  vertical m2 [lattice $k] $y_bitline_jog [pad_y T $k p]
+}
+
+# reset nodes to the fingers
+foreach k {-4 4} x [list $x_weak_left $x_weak_right] {
+  li_route [lattice $k] [row_level T n_contact] [lattice $k] $y_weak_bottom
+  via_stack [lattice $k] $y_weak_bottom 0 1
+  horizontal m1 $y_weak_bottom $x [lattice $k]
+}
+
+# pc and dnn gates
+li_route [lattice -3] $y_t_pads [lattice 3] $y_t_pads
+via_stack [lattice -3] $y_t_pads 0 2
+foreach k {-5 5} { via_stack [lattice $k] $y_t_pads 0 3 }
+m3_route [lattice -5] $y_t_pads [lattice 5] $y_t_pads
+via_stack [lattice 0] $y_t_pads 2 3
 
 # ------------------------------------------------------------------------------
-# Channel C-D
+# Row L: q latch
 # ------------------------------------------------------------------------------
 
-set y3 [expr {[rowy C npad] - 0.50}]
-set y4 [expr {$y3 - 0.70}]
-set y5 [expr {$y4 - 0.70}]
-# dn to its column, d to both data inverters, wen to the enable inverter
-foreach {k1 k2 y} [list -2 3 $y3 -6 -4 $y4 0 4 $y5] { m3h $y [X $k1] [X $k2] }
-foreach k {-2 3} { v2 [X $k] $y3 }
-foreach k {-6 -4} { v2 [X $k] $y4; m2v [X $k] $y4 [rowy C npad] }
-m3h $y4 [X -4] [X 4]
-v3 [X 4] $y4
-v3 [X 0] $y5; v2 [X 4] $y5
-m2v [X 4] $y5 [rowy C npad]
-m2v [X -2] [ry C 0.3] $y3
+set LATCH_WIDTH 0.42
+
+set y_latch_top [expr {[row_y T [expr {$T_GAP + $FEEDBACK_WIDTH}]] - 0.85}]
+define_row L [expr {$y_latch_top - 0.6 - $LATCH_WIDTH}] 1 0.6 $LATCH_WIDTH $LATCH_WIDTH
+transistor_stack L -4 {vss:qn qs@p qn:- t@g vss:vdd f@g qs:- qn@n vss:qs}
+rails L
+
+# cross-coupled outputs
+li_route [lattice -2] [row_level L n_contact] [lattice -2] [row_y L 0.3] [lattice -4] [row_y L 0.3] [lattice -4] [row_level L p_contact]
+li_route [lattice -2] [row_level L n_contact] [lattice -2] [row_level L n_pad] [lattice 3] [row_level L n_pad]
+li_route [lattice 2] [row_level L n_contact] [lattice 2] [row_y L 0.3] [lattice 4] [row_y L 0.3] [lattice 4] [row_level L p_contact]
+li_route [lattice 4] [row_level L p_contact] [lattice 4] [row_level L p_pad] [lattice -3] [row_level L p_pad]
+foreach k {-1 1} { via_stack [lattice $k] [pad_y L $k] 0 2 }
+
+# qn toward row G
+li_route [lattice -5] [row_level L n_pad] [lattice -2] [row_level L n_pad]
+via_stack [lattice -5] [row_level L n_pad] 0 2
+
+rectangle nwell 0 [row_y T [expr {$T_GAP - 0.18}]] $WIDTH [row_y L 0.42]
 
 # ------------------------------------------------------------------------------
-# Row D: data latch and output driver
+# Row D: completion and reset
 # ------------------------------------------------------------------------------
-# qs = NOR(f, qn) and qn = NOR(t, qs), drawn as the bitline latch with t and
-# f in the gap, and the output inverter of qn at the right.
 
-row D [expr {$y5 - 0.45 - 1.16}] -1 0.6 0.84 1.26
-stack D -6 0.42 0.42 {vss:qn qs@p qn:- t@g vss:vdd f@g qs:- qn@n vss:qs}
-stack D 4 0.84 1.26 {q:q qn@n vss:vdd}
+set COMPLETION_WIDTH 0.42
+
+set y_completion_top [expr {[row_y L [expr {-$LATCH_WIDTH}]] - 1.10}]
+define_row D [expr {$y_completion_top - $COMPLETION_WIDTH}] -1 0.6 $COMPLETION_WIDTH $COMPLETION_WIDTH
+transistor_stack D -4 {pc:pc pc_n@g vss:vdd t@n dnn:- f@n vss:dnn {} vss:vdd dnn@g raised:raised}
 rails D
-lipath [X -4] [rowy D nc] [X -4] [ry D 0.3] [X -6] [ry D 0.3] [X -6] [rowy D pc]
-lipath [X -4] [rowy D nc] [X -4] [rowy D npad] [X 5] [rowy D npad]
-lipath [X 0] [rowy D nc] [X 0] [ry D 0.3] [X 2] [ry D 0.3] [X 2] [rowy D pc]
-lipath [X 2] [rowy D pc] [X 2] [rowy D ppad] [X -5] [rowy D ppad]
-lipath [X 4] [rowy D nc] [X 4] [rowy D pc]
-lipath [X 4] [ry D 0.3] [X 6] [ry D 0.3]
-stack123 [X 6] [ry D 0.3]; v3big [X 6] [ry D 0.3]
-foreach k {-3 -1} { stack12 [X $k] [ry D 0.28] }
-m2v [X -3] [rowy B ppad] [ry D 0.28]
-m2v [X -1] $y1 [ry D 0.28]
-m2v [X 3] $y3 [rowy D ppad]
 
-# ------------------------------------------------------------------------------
-# Channel D-E
-# ------------------------------------------------------------------------------
-# In the shared n-well; an n-tap strip runs across it.
+# outputs, t and f
+foreach k {-4 6} { li_route [lattice $k] [row_level D n_contact] [lattice $k] [row_level D p_contact] }
+foreach k {-1 1} { via_stack [lattice $k] [pad_y D $k] 0 2 }
 
-set y6 [expr {[rowy D ppad] - 0.50}]
-set y7 [expr {$y6 - 0.70}]
-foreach {k1 k2 y} [list -3 -2 $y6 3 6 $y6 -1 4 $y7] { v2 [X $k1] $y; v2 [X $k2] $y; m3h $y [X $k1] [X $k2] }
-rr m2 [expr {[X -3] - 0.14}] [expr {$y6 - 0.185}] [expr {[X -2] + 0.14}] [expr {$y6 + 0.185}]
-rr m3 [expr {[X -3] - 0.165}] [expr {$y6 - 0.165}] [expr {[X -2] + 0.165}] [expr {$y6 + 0.165}]
-m2v [X -3] [ry D 0.28] $y6
-m2v [X -1] [ry D 0.28] $y7
-m2v [X 3] [rowy D ppad] $y6
-set ytap [expr {$y7 - 0.20}]
-rr nsd [expr {[X -5] - 0.25}] [expr {$ytap - 0.145}] [expr {[X 5] + 0.25}] [expr {$ytap + 0.145}]
-foreach k {-5 -3 3 5} { sq nsc [X $k] $ytap 0.085; sq li [X $k] $ytap 0.17 0.085; sq mcon [X $k] $ytap 0.085 }
-rr m1 [expr {[X -5] - 0.15}] [expr {$ytap - 0.115}] [X 7] [expr {$ytap + 0.115}]
-m1h $ytap [X 5] [X 7]
+# dnn
+set y_dnn [pad_y D 5]
+li_route [lattice 0] [row_level D n_contact] [lattice 0] $y_dnn [lattice 5] $y_dnn
+li_route [lattice 2] $y_dnn [lattice 2] [row_level D p_contact]
+via_stack [lattice 0] $y_dnn 0 2
+vertical m2 [lattice 0] $y_t_pads $y_dnn
+
+# pc_n in, pc out
+via_stack [lattice -3] [pad_y D -3] 0 3
+m3_route [lattice -3] [pad_y D -3] [lattice 4] [pad_y D -3]
+via_stack [lattice 4] [pad_y D -3] 3 4
+set y_pc [row_y D 0.30]
+via_stack [lattice -4] $y_pc 0 2
+set y_pc_jog [expr {[row_level L p_pad] + 0.05}]
+m2_route [lattice -4] $y_pc [lattice -4] $y_pc_jog [lattice -3] $y_pc_jog [lattice -3] $y_t_pads
 
 # ------------------------------------------------------------------------------
 # Rows E and F: match gates
 # ------------------------------------------------------------------------------
-# xt pulls low for verify and (t and d, or f and dn); xf is the same with d
-# and dn exchanged. Drawn as one stack each, mirrored, so that t, verify and
-# f line up in both rows. Inside the row: the output in the gap (met1 to the
-# inverter's gate), the pull-down join below the pads in li, and the pull-up
-# join beyond the p strip in met1 under the output's li.
+# F is E turned over with t and f exchanged, so that d and dn keep their
+# columns through both rows. The verify nfet sits in the p strip's line, in a
+# notch of the n-well, so that it meets the middle node straight across the
+# gap.
 
-proc matchrow {name y sy x m a b} {
-  row $name $y $sy 0.6 0.42 0.42
-  stack $name 7 0.42 0.42 [list vss:$x $b@n -:${x}u f@n ${x}m:$x verify@n $x:vdd {} ${x}m:vdd t@n -:${x}u $a@n vss:vdd $x@g $m:$m] 1
+set MATCH_WIDTH 0.42
+
+proc match_row {name y direction output with_inverter first second} {
+  global MATCH_WIDTH
+  define_row $name $y $direction 0.6 $MATCH_WIDTH $MATCH_WIDTH
+  set letter [string index $output 1]
+  set items [list vss:vdd d@n/ -: $first@n/ ${output}m: $second@n/ -:$output dn@n/raised@p vss:vdd $output@g m$letter:m$letter]
+  if {$with_inverter} {
+    transistor_stack $name -6 [concat [list dn:dn d@n] $items]
+  } else {
+    transistor_stack $name -4 [lreplace $items 0 0 vss:]
+  }
   rails $name
-  set u1 1.16; set u2 1.585; set un -1.165
-  lipath [X 1] [rowy $name nc] [X 1] [ry $name 0.3] [X 3] [ry $name 0.3] [X 3] [rowy $name pc]
-  lipath [X 3] [rowy $name pc] [X 3] [ry $name $u2] [X 7] [ry $name $u2] [X 7] [rowy $name pc]
-  mc [X 1] [ry $name 0.28]; mc [X -6] [ry $name 0.28]
-  m1h [ry $name 0.28] [X -6] [X 1]
-  lipath [X 3] [rowy $name nc] [X 3] [ry $name $un] [X -1] [ry $name $un] [X -1] [rowy $name nc]
-  foreach k {5 -3} { lipath [X $k] [rowy $name pc] [X $k] [ry $name $u1]; mc [X $k] [ry $name $u1] }
-  m1h [ry $name $u1] [X -3] [X 5]
-  lipath [X -7] [rowy $name nc] [X -7] [rowy $name pc]
-  foreach k {-4 -2 2 4 6} { stack12 [X $k] [rowy $name npad] }
-}
-set yE [expr {$y7 - 0.40 - 1.75}]
-matchrow E $yE 1 xt mt d dn
-rr nwell 0 [ry D 0.42] $CW [ry E 0.42]
 
-# mt out below the pads
-lipath [X -7] [rowy E nc] [X -7] [ry E -1.165] [X -6] [ry E -1.165]
-stack12 [X -6] [ry E -1.165]
+  # verify nfet
+  define_row ${name}_verify [row_y $name 0.6] [expr {-$direction}] 0 $MATCH_WIDTH 0
+  transistor_stack ${name}_verify -2 [list $output: verify@n ${output}m:]
+
+  # output and middle node
+  foreach k [expr {$with_inverter ? {-6 0 6} : {0 6}}] {
+    li_route [lattice $k] [row_level $name n_contact] [lattice $k] [row_level $name p_contact]
+  }
+  set y_track [pad_y $name 5]
+  foreach k {-2 2} { li_route [lattice $k] [row_level $name p_contact] [lattice $k] $y_track }
+  foreach k {-2 2 5} { via_stack [lattice $k] $y_track 0 1 }
+  horizontal m1 $y_track [lattice -2] [lattice 5]
+
+  # verify
+  set y_verify [pad_y ${name}_verify -1]
+  li_route [lattice -1] $y_verify [lattice -2] $y_verify
+  via_stack [lattice -2] $y_verify 0 4
+
+  # raised
+  via_stack [lattice 3] [pad_y $name 3 p] 0 2
+}
+
+set y_match_pads [expr {[row_y D [expr {0.6 + $COMPLETION_WIDTH}]] - 0.9}]
+set y_raised_jog [expr {$y_match_pads + 0.50}]
+match_row E [expr {$y_match_pads - 0.32 - $MATCH_WIDTH - 0.6}] 1 xt 1 t f
+
+# raised from row D
+li_route [lattice 6] [row_level D p_contact] [lattice 6] $y_raised_jog
+via_stack [lattice 6] $y_raised_jog 0 1
+horizontal m1 $y_raised_jog [lattice 3] [lattice 6]
+via_stack [lattice 3] $y_raised_jog 1 2
+vertical m2 [lattice 3] $y_raised_jog [pad_y E 3 p] 0.26
+
+# mt
+via_stack [lattice 6] [pad_y E 5] 0 4
 
 # ------------------------------------------------------------------------------
 # Channel E-F
 # ------------------------------------------------------------------------------
-# t, verify and f pass straight between the two rows' pads. d and dn change
-# sides, dn by way of a dogleg on the empty centre column.
 
-set yEp [rowy E npad]
-set y8  [expr {$yEp - 0.85}]
-set y9  [expr {$y8 - 0.70}]
-set y10 [expr {$y9 - 0.70}]
-set yF  [expr {$y10 - 0.45 - 1.60}]
-matchrow F $yF -1 xf mf dn d
-set yFp [rowy F npad]
-foreach k {-2 2 4} { m2v [X $k] $yEp $yFp }
-v2 [X 2] $yEp; v3big [X 2] $yEp
+set y_e_pads [row_level E n_pad]
+set y_f_jog  [expr {$y_e_pads - 0.50}]
+set y_t_jog  [expr {$y_f_jog - 0.25}]
+set y_dn_jog [expr {$y_f_jog - 0.45}]
+set y_f_pads [expr {$y_dn_jog - 0.45}]
+match_row F [expr {$y_f_pads - ($MATCH_WIDTH + 0.32)}] -1 xf 0 f t
 
-# dn: from E's pad down the right side, across, and down to F's pad on the left
-v2 [X 6] $y8; v2 [X 0] $y8; m3h $y8 [X 0] [X 6]
-m2v [X 6] $yEp $y8
-m2v [X 0] $y8 $y10
-v2 [X 0] $y10; v2 [X -4] $y10; m3h $y10 [X -4] [X 0]
-m2v [X -4] $y10 $yFp
+# d
+li_route [lattice -5] $y_e_pads [lattice -3] $y_e_pads [lattice -3] $y_f_pads
+via_stack [lattice -4] $y_e_pads 0 4
 
-# d: from its met4 column to E's pad on the left and F's pad on the right
-v3 [X 4] $y9; v2 [X -4] $y9; v2 [X 6] $y9
-m3h $y9 [X -4] [X 6]
-m2v [X -4] $y9 $yEp
-m2v [X 6] $y9 $yFp
+# dn
+li_route [lattice 3] $y_e_pads [lattice 3] $y_f_pads
+li_route [lattice -6] [row_level E n_contact] [lattice -6] $y_dn_jog
+foreach k {-6 3} { via_stack [lattice $k] $y_dn_jog 0 1 }
+horizontal m1 $y_dn_jog [lattice -6] [lattice 3]
 
-# mf out above F's pads, mt passes by on its left
-lipath [X -7] [rowy F nc] [X -7] [ry F -1.165] [X -5] [ry F -1.165]
-stack123 [X -5] [ry F -1.165]; v3big [X -5] [ry F -1.165]
+# t crossing over
+vertical m2 [lattice -1] [pad_y T -1] $y_t_jog
+via_stack [lattice -1] $y_e_pads 0 2
+via_stack [lattice -1] $y_t_jog 2 3
+m3_route [lattice -1] $y_t_jog [lattice 1] $y_t_jog
+via_stack [lattice 1] $y_t_jog 2 3
+vertical m2 [lattice 1] $y_t_jog $y_f_pads
+via_stack [lattice 1] $y_f_pads 0 2
+
+# f crossing over
+vertical m2 [lattice 1] [pad_y T 1] $y_e_pads
+via_stack [lattice 1] $y_e_pads 0 2
+li_route [lattice 1] $y_e_pads [lattice 1] $y_f_jog
+li_route [lattice -1] $y_f_pads [lattice -1] $y_f_jog
+foreach k {-1 1} { via_stack [lattice $k] $y_f_jog 0 1 }
+horizontal m1 $y_f_jog [lattice -1] [lattice 1]
+
+# raised
+vertical m2 [lattice 3] $y_raised_jog [pad_y F 3 p]
+
+# mf
+li_route [lattice 6] [row_level F p_contact] [lattice 6] [row_level F p_pad]
+via_stack [lattice 6] [row_level F p_pad] 0 2
 
 # ------------------------------------------------------------------------------
-# Row G: completion
+# Row G: done and q
 # ------------------------------------------------------------------------------
-# dnn = NOR(t, f) and done = not dnn, with taps for the n-well shared with F.
 
-set y11 [expr {[ry F 1.75] - 0.35}]
-row G [expr {$y11 - 0.40 - 1.27}] 1 0.85 0.42 0.42
-stack G -5 0.42 0.42 {done:done dnn@n vss:vdd t@g dnn:- f@n vss:dnn}
+set DONE_NFET_WIDTH 0.42
+set DONE_PFET_WIDTH 0.42
+set Q_NFET_WIDTH    0.84
+set Q_PFET_WIDTH    1.26
+
+set y_g_top [expr {[row_y F [expr {0.6 + $MATCH_WIDTH}]] - 0.825 - ($DONE_PFET_WIDTH - $DONE_NFET_WIDTH)}]
+define_row G [expr {$y_g_top - 0.6 - $DONE_NFET_WIDTH}] 1 0.6 $DONE_NFET_WIDTH $DONE_NFET_WIDTH
+transistor_stack G -6 [list q:q qn@g=$Q_NFET_WIDTH/qn@g=$Q_PFET_WIDTH vss:vdd {} done:vdd \
+                            verify@g/verify@g=$DONE_PFET_WIDTH vss:- dnn@g/dnn@g=$DONE_PFET_WIDTH done:done]
 rails G
-taps G [expr {[X 3] - 0.1}] [expr {[X 6] + 0.25}] [list [X 4] [X 6]]
-lipath [X -1] [rowy G nc] [X -1] [ry G 0.3] [X 1] [ry G 0.3] [X 1] [rowy G pc]
-lipath [X -1] [rowy G nc] [X -1] [rowy G npad] [X -4] [rowy G npad]
-lipath [X -5] [rowy G nc] [X -5] [rowy G pc]
-stack12 [X -5] [ry G 0.3]
-stack12 [X -2] [ry G 0.28]
-stack12 [X 0] [rowy G npad]
-rr nwell 0 [ry F 0.42] $CW [ry G 0.42]
 
-# t and f come down from F; f moves to its pad's column above G
-m2v [X -2] $yFp [ry G 0.28]
-m2v [X 4] $yFp $y11
-v2 [X 4] $y11; v2 [X 0] $y11; m3h $y11 [X 0] [X 4]
-m2v [X 0] $y11 [rowy G npad]
+# outputs and inputs
+foreach k {-6 2} { li_route [lattice $k] [row_level G n_contact] [lattice $k] [row_level G p_contact] }
+via_stack [lattice -5] [pad_y G -5] 0 2
+vertical m2 [lattice -5] [row_level L n_pad] [pad_y G -5]
+li_route [lattice -1] [pad_y G -1] [lattice -2] [pad_y G -1]
+via_stack [lattice -2] [pad_y G -1] 0 4
+li_route [lattice 1] [pad_y G 1] [lattice 0] [pad_y G 1]
+via_stack [lattice 0] [pad_y G 1] 0 2
+vertical m2 [lattice 0] $y_dnn [pad_y G 1]
 
-# f and t and dn through E from the channel above
-m2v [X -2] $y6 $yEp
-m2v [X 4] $y7 $yEp
-m2v [X 6] $y6 $yEp
+# done and q to the edge
+set y_outputs [row_level G n_pad [expr {$Q_NFET_WIDTH + 0.15}]]
+li_route [lattice -2] [row_level G n_contact] [lattice -2] $y_outputs [lattice 2] $y_outputs [lattice 2] [row_level G n_contact]
+li_route [lattice -6] [row_level G n_contact] [lattice -6] $y_outputs
+foreach k {-6 2} { via_stack [lattice $k] $y_outputs 0 2 }
+
+# ------------------------------------------------------------------------------
+# Wells and taps
+# ------------------------------------------------------------------------------
+# Taps on the left stand 0.65 um from the strips' diffusion, so that the n+
+# and p+ implants drawn around them leave no sliver under 0.38 um between.
+
+set notch_left   [expr {[lattice -2] - 0.125 - 0.34}]
+set notch_right  [expr {[lattice 0] + 0.125 + 0.34}]
+set notch_match  [row_y E [expr {0.6 + $MATCH_WIDTH + 0.34}]]
+set notch_bottom [row_y F [expr {0.6 + $MATCH_WIDTH + 0.34}]]
+
+# n-wells with the verify notches
+rectangle nwell 0 [row_y D 0.42] $notch_left [row_y E 0.42]
+rectangle nwell $notch_right [row_y D 0.42] $WIDTH [row_y E 0.42]
+rectangle nwell $notch_left [row_y D 0.42] $notch_right $notch_match
+rectangle nwell 0 [row_y F 0.42] $notch_left [row_y G 0.42]
+rectangle nwell $notch_right [row_y F 0.42] $WIDTH [row_y G 0.42]
+rectangle nwell $notch_left $notch_bottom $notch_right [row_y G 0.42]
+
+# taps
+set x_tap_right [expr {[lattice 5] + 0.125 + 0.27}]
+set x_tap_left  [expr {[lattice -4] - 0.125 - 0.65}]
+tap P n 0.13 0.80 {0.465}
+tap A p $x_tap_right 6.36 {6.04}
+tap L p $x_tap_right 6.36 {6.04}
+tap L n 0.13 $x_tap_left {0.49}
+tap D p 0.18 $x_tap_left {0.515}
+tap D n 0.13 $x_tap_left {0.49}
+set x_tap_bottom [expr {[lattice 2] + 0.125 + 0.65}]
+tap G p $x_tap_bottom 6.36 {5.6}
+tap G n $x_tap_bottom 6.36 {5.6}
 
 # ------------------------------------------------------------------------------
 # Supplies and ports
 # ------------------------------------------------------------------------------
-# vss runs down the left edge column and vdd down the right one, with a via
-# on every row's rail. Ports leave at the bottom edge: d, wen, verify, q and
-# mf in met4, done and mt in met2.
 
-set ybot [expr {[rowy G nedge] - 0.20}]
-m2v [X -7] -0.75 [ry G -0.145]
-m2v [X 7] [rowy A pc] [ry G 0.745]
-foreach name {A B C D E F G} {
-  v1 [X -7] [rowy $name nc]
-  v1 [X 7] [rowy $name pc]
+# supply columns
+set y_bottom [expr {$y_outputs - 0.45}]
+vertical m2 [lattice -7] $Y_VSS_STRAP [row_level G n_contact]
+vertical m2 [lattice 7] [row_level P p_contact] [row_level G p_contact]
+foreach name {P A T L D E F G} {
+  via_stack [lattice -7] [row_level $name n_contact] 1 2
+  via_stack [lattice 7] [row_level $name p_contact] 1 2
 }
-v1 [X 7] $ytap
 
-m4v [X 0] $ybot [rowy A npad]
-m4v [X 2] $ybot $yEp
-m4v [X 4] $ybot [rowy A npad]
-m4v [X 6] $ybot [ry D 0.3]
-m4v [X -5] $ybot [ry F -1.165]
-m2v [X -6] $ybot [ry E -1.165]
-m2v [X -5] $ybot [ry G 0.3]
+# ports to the bottom edge
+foreach k {-6 2} { vertical m2 [lattice $k] $y_bottom $y_outputs }
+vertical m2 [lattice 6] $y_bottom [row_level F p_pad]
+foreach k {-4 -2 0 4 6} top [list [pad_y P -4] [pad_y E_verify -1] [pad_y P 4] $y_pc_n [pad_y E 5]] {
+  vertical m4 [lattice $k] $y_bottom $top 0.30
+}
 
 # ------------------------------------------------------------------------------
 # Labels
 # ------------------------------------------------------------------------------
 
-foreach {net k} {bl -1 blb 1} { lab $net m2 [X $k] -0.5 }
-foreach {net k} {wen 0 verify 2 d 4 q 6 mf -5} { lab $net m4 [X $k] [expr {$ybot + 0.15}] }
-foreach {net k} {mt -6 done -5} { lab $net m2 [X $k] [expr {$ybot + 0.45}] }
-lab vss m2 [X -7] $ytap
-lab vdd m2 [X 7] [expr {$ytap - 0.4}]
+place 0 0 1
+foreach {net k} {bl -1 blb 1} { mark $net m2 [lattice $k] [expr {$y_bitline_jog + 0.5}] }
+foreach {net k} {d -4 verify -2 wen 0 pc_n 4 mt 6} { mark $net m4 [lattice $k] [expr {$y_bottom + 0.15}] }
+foreach {net k} {q -6 done 2 mf 6} { mark $net m2 [lattice $k] [expr {$y_bottom + 0.10}] }
+mark vss m2 [lattice -7] [expr {([row_level A n_contact] + [row_level A p_contact]) / 2}]
+mark vdd m2 [lattice 7] [expr {([row_level A n_contact] + [row_level A p_contact]) / 2}]
 
 set PORTS {}
-for {set k 0} {$k < $ROWS} {incr k} { lappend PORTS wl$k }
+for {set row 0} {$row < $ROWS} {incr row} { lappend PORTS wl$row }
 lappend PORTS pc_n wen verify d q done mt mf vdd vss
-set n 1
+set number 1
 foreach net $PORTS {
   select clear
   findlabel $net
-  port make $n
-  incr n
+  port make $number
+  incr number
 }
 
 # ------------------------------------------------------------------------------

@@ -46,7 +46,7 @@ def header(header_path, vdd):
 
 
 def levels(text, drop=("column.spice",)):
-    """Deck text with its spice/ includes made absolute and the drawn column's dropped."""
+    """Deck text with its spice/ and bench includes made absolute and the drawn column's dropped."""
     out = []
     for line in text.splitlines():
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
@@ -55,6 +55,8 @@ def levels(text, drop=("column.spice",)):
             if name in drop:
                 continue
             line = f".include {SPICE / name}"
+        elif match and match.group(1).endswith(".inc"):
+            line = f".include {BENCHES / Path(match.group(1)).name}"
         if re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
             continue
         out.append(line)
@@ -62,12 +64,9 @@ def levels(text, drop=("column.spice",)):
 
 
 def column_circuit():
-    """The column bench's circuit: column, controller, decoder, the other columns' loads."""
-    text = (BENCHES / "column.sp").read_text()
-    start = text.index("* Column with its control")
-    stop = text.index("* Analysis")
-    body = text[start:stop].rsplit("\n", 2)[0]
-    return levels(body)
+    """The column bench's circuit: column, controller, decoder, the other columns' loads, stimulus."""
+    text = (BENCHES / "column_circuit.inc").read_text()
+    return levels(text[text.index("* Column with its control"):])
 
 
 def sweep(supplies, probes, body):
@@ -187,8 +186,8 @@ READ_EDGES = ["t_req", "t_ack", "t_reqf", "t_ackf"]
 
 def read_deck(header_path, netlist_path, vdd):
     """One read of row 3 on the whole macro, timed at its pins as the access bench does."""
-    pins = (BENCHES / "macro.inc").read_text()
-    pins = re.sub(r"(?m)^\.include.*sram16x16\.spice\s*$", "", pins)
+    pins = "\n".join((BENCHES / name).read_text() for name in ("macro_core.inc", "macro.inc"))
+    pins = re.sub(r"(?m)^\.include\s.*$", "", pins)
     ic = (BENCHES / "ic_zero.inc").read_text()
     high, low = 0.8 * vdd, 0.2 * vdd
     zeros = "\n".join(f"vd{n} drive_d{n} 0 0" for n in range(16))

@@ -33,6 +33,6 @@ xc15 bl blb wl15 vdd vss bitcell
 
 xpre bl blb pc_n vdd precharge
 xwd  bl blb d wen vdd vss write_driver
-xdet bl blb d verify done mt mf q vdd vss detector
+xdet bl blb d verify pc_n done mt mf q vdd vss detector
 
 .ends

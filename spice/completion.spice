@@ -42,4 +42,23 @@ xf2 mf8  mf9  mf10 mf11 fg2 vdd vss nor4
 xf3 mf12 mf13 mf14 mf15 fg3 vdd vss nor4
 xf4 fg0 fg1 fg2 fg3 mismatch vdd vss nand4
 
+* ------------------------------------------------------------------------------
+* Floorplan wire loads
+* ------------------------------------------------------------------------------
+* Leaf outputs along the tree strip to the root at its centre, 13 to 40 um at
+* 0.26 fF/um.
+
+cdg0 dg0 vss 10.0f
+cdg1 dg1 vss 3.4f
+cdg2 dg2 vss 3.4f
+cdg3 dg3 vss 10.0f
+cmg0 mg0 vss 10.0f
+cmg1 mg1 vss 3.4f
+cmg2 mg2 vss 3.4f
+cmg3 mg3 vss 10.0f
+cfg0 fg0 vss 10.0f
+cfg1 fg1 vss 3.4f
+cfg2 fg2 vss 3.4f
+cfg3 fg3 vss 10.0f
+
 .ends

@@ -2,127 +2,196 @@
 * controller.spice   speed-independent four-phase access controller
 * ==============================================================================
 
-.subckt controller reset req we ack done match mismatch row pc_n wl_en wen verify
-+ vdd vss
+.subckt controller reset req we ack done match mismatch row wen_seen pc_n wl_en wen
++ verify vdd vss
 
 * ------------------------------------------------------------------------------
 * Operation select
 * ------------------------------------------------------------------------------
-* Each select sets from req and we and then holds itself until req falls, so
-* we may change at ack and no latch has to reopen after ack falls. we reaches
-* the select gates through at most one inverter and req through two, which is
-* the margin behind a setup of 0 ns at the pins.
+* we reaches the select gates through one inverter and req through two, which
+* is the margin behind a setup of 0 ns at the pins. Each select holds itself
+* until req falls, so we may change at ack.
 
-* rst reaches every C-element of the controller
-xrs reset rst vdd vss buf wn=0.84 wp=1.26
-xq1 req rq1 vdd vss inv
-* rq2 drives both select gates
-xq2 rq1 rq2 vdd vss inv wn=0.84 wp=0.84
-* pfet doubled, so we_n rises as fast as it falls
-xwn we we_n vdd vss inv wn=0.42 wp=0.84
+* reset to every C-element
+xrst reset rst vdd vss buf wn=0.84 wp=1.26
 
-xsr rq2 rdsel we_n wrsel_n rdsel_n vdd vss select
-xsw rq2 wrsel we rdsel_n wrsel_n vdd vss select
-xir rdsel_n rdsel vdd vss inv
-xiw wrsel_n wrsel vdd vss inv
+* req and we into the selects
+xreq_n      req req_n vdd vss inv
+xreq_select req_n req_select vdd vss inv wn=0.84 wp=0.84
+xwe_n       we we_n vdd vss inv wn=0.42 wp=0.84
 
-* ------------------------------------------------------------------------------
-* Read sequencer
-* ------------------------------------------------------------------------------
-* xr sees done and row directly, one C-element from the tree to the word-line
-* close. The read acknowledges once the row has closed, with q latched. The
-* precharge and the fall of done are left to the return phase, which xr
-* waits for.
-
-xcr rdsel done row rst xr vdd vss celement3
-xix xr xr_n vdd vss inv
-xgr rdsel_n xr rr vdd vss nor2
-xar xr_n row ackr vdd vss nor2
+* selects and their inverses
+xread_select_n  req_select read_select we_n write_select_n read_select_n vdd vss select
+xwrite_select_n req_select write_select we read_select_n write_select_n vdd vss select
+xread_select    read_select_n read_select vdd vss inv
+xwrite_select   write_select_n write_select vdd vss inv
 
 * ------------------------------------------------------------------------------
-* Write sequencer: drive, then verify
+* Read
+* ------------------------------------------------------------------------------
+* The read acknowledges once its row has closed, with q latched; the fall of
+* done is left to the return phase.
+
+xread_done    read_select done row rst read_done vdd vss celement3
+xread_done_n  read_done read_done_n vdd vss inv
+xread_request read_select_n read_done read_request vdd vss nor2
+xread_ack     read_done_n row read_ack vdd vss nor2
+
+* ------------------------------------------------------------------------------
+* Write: drive, then verify
 * ------------------------------------------------------------------------------
 
-xc1 wrsel da rst x1 vdd vss celement
-xi1 x1 x1_n vdd vss inv
-xgd wrsel_n x1 rd vdd vss nor2
-xa1 x1_n da drv_ok vdd vss nor2
+* drive
+xdrive_done    write_select drive_ack rst drive_done vdd vss celement
+xdrive_done_n  drive_done drive_done_n vdd vss inv
+xdrive_request write_select_n drive_done drive_request vdd vss nor2
+xdrive_over    drive_done_n drive_ack drive_over vdd vss nor2
 
-xc2 drv_ok vla rst x2 vdd vss celement
-xid drv_ok drv_ok_n vdd vss inv
-xi2 x2 x2_n vdd vss inv
-xgv drv_ok_n x2 vlr vdd vss nor2
-xaw x2_n vla ackw vdd vss nor2
+* verify loop entry and write acknowledge
+xverify_done         drive_over verify_loop_ack rst verify_done vdd vss celement
+xdrive_over_n        drive_over drive_over_n vdd vss inv
+xverify_done_n       verify_done verify_done_n vdd vss inv
+xverify_loop_request drive_over_n verify_done verify_loop_request vdd vss nor2
+xwrite_ack           verify_done_n verify_loop_ack write_ack vdd vss nor2
 
 * ------------------------------------------------------------------------------
 * Verify loop
 * ------------------------------------------------------------------------------
-* A match ends the loop. A mismatch runs a long drive and then verifies again.
-* The long drive enables the match rails only after done, so its word line
-* stays open for the done round trip and then for a second one through the
-* match gates and tree. A cell that never takes the value leaves ack low.
+* A mismatch runs a long drive that raises verify only after done, so its
+* word line stays open for a second round trip in which every column drops
+* done and raises mt. A cell that never takes the value leaves ack low.
 
-xcz vlr vat rst z vdd vss celement
-xiz z z_n vdd vss inv
-xcy vaf dla_n rst y vdd vss celement
-xiy y y_n vdd vss inv
-xil dla dla_n vdd vss inv
-xnb z y rdl dla busy_n vdd vss nor4
-xgv2 vlr busy_n rv vdd vss and2
-xgl y_n vaf rdl vdd vss nor2
-xvl z_n vat vla vdd vss nor2
-xlv rdl araw lv vdd vss and2
+* match and retry state
+xmatch_held   verify_loop_request verify_match rst match_held vdd vss celement
+xmatch_held_n match_held match_held_n vdd vss inv
+xretry        verify_mismatch long_match_n rst retry vdd vss celement
+xretry_n      retry retry_n vdd vss inv
+xlong_match_n long_match long_match_n vdd vss inv
+xloop_busy_n  match_held retry long_drive long_match loop_busy_n vdd vss nor4
+
+* verify request, long drive and its verify
+xverify_request  verify_loop_request loop_busy_n verify_request vdd vss and2
+xlong_drive      retry_n verify_mismatch long_drive vdd vss nor2
+xverify_loop_ack match_held_n verify_match verify_loop_ack vdd vss nor2
+xlong_verify     long_drive array_ack long_verify vdd vss and2
 
 * ------------------------------------------------------------------------------
 * Array cycle
 * ------------------------------------------------------------------------------
-* Precharge is off while r or the row is high, so it turns back on as soon as
-* the row has closed. The word line, driver and match enables are all gated
-* by pc_n itself, so precharge is off before any of them rises.
-*
-* wen and verify each carry about 200 fF, so their drivers are sized to be
-* up before the two decoder gates have opened the word line. A slow wen let
-* the cell being written pull down its high bitline first, and every
-* detector then fired both rails.
-*
-* A read or a verify closes its word line straight from xr, vat or vaf
-* through open, two gates ahead of r. open rises one gate after the last of
-* them falls, and the next word line is at least four gates behind, so it
-* only ever shortens a word line that has done its work.
 
-xo1 rr rd rrd_n vdd vss nor2
-xo2 rv rdl rvl_n vdd vss nor2
-* r drives the word-line, precharge and enable gates
-xor rrd_n rvl_n r vdd vss nand2 wn=0.84 wp=0.84
-xow rd rdl rw vdd vss or2
-xov rv lv rvf vdd vss or2
-* pc_n drives the 48 precharge pfets of the 16 columns
-xop r row pc_on vdd vss nor2 wn=0.84 wp=1.68
-xbp pc_on pc_n vdd vss inv wn=1.68 wp=3.36
+* array request
+xread_drive_n  read_request drive_request read_drive_n vdd vss nor2
+xverify_long_n verify_request long_drive verify_long_n vdd vss nor2
+xarray_request read_drive_n verify_long_n array_request vdd vss nand2
+xwrite_drive   drive_request long_drive write_drive vdd vss or2
 
-xkl xr vat vaf open vdd vss nor3
-* wl_en drives the 16 row gates of the decoder
-xwl pc_n r open wl_en vdd vss and3 wn=1.26 wp=2.52
-* wen and verify, about 200 fF each
-xwe rw pc_n wen vdd vss and2 wn=2.52 wp=5.04 wn1=1.26 wp1=1.26
-xvf rvf pc_n verify vdd vss and2 wn=2.52 wp=5.04 wn1=1.26 wp1=1.26
+* precharge
+* The precharge turns back on only once the row has closed and wen has
+* fallen at the far column, so the write driver never fights it.
+xprecharge_on array_request row wen_seen precharge_on vdd vss nor3 wn=0.84 wp=2.52
+xpc_n         precharge_on pc_n vdd vss inv wn=1.68 wp=3.36
+
+* write enable, held while the row is open
+* wen carries about 200 fF. wen_seen orders it ahead of the word line, so its
+* driver need not win that race by size.
+xwrite_drive_n write_drive write_drive_n vdd vss inv
+xwen_row_n     wen row wen_row_n vdd vss nand2
+xwen_hold      write_drive_n wen_row_n wen_hold vdd vss nand2
+xwen           wen_hold pc_n wen vdd vss and2 wn=1.26 wp=2.52 wn1=0.84 wp1=0.84
+
+* word line
+* A read or a verify closes its word line from read_done, verify_match or
+* verify_mismatch, two gates ahead of the array request. The next word line
+* is at least four gates behind wordline_open rising.
+xdrive_go      write_drive wen_seen drive_go vdd vss and2
+xwordline_go_n read_request verify_request drive_go wordline_go_n vdd vss nor3
+xwordline_go   wordline_go_n wordline_go vdd vss inv
+xwordline_open read_done verify_match verify_mismatch wordline_open vdd vss nor3
+xwl_en         pc_n wordline_go wordline_open wl_en vdd vss and3 wn=0.84 wp=1.68
+
+* verify enable
+* verify holds until verify_match, verify_mismatch or long_match has seen the
+* match rails fall, so a done that verify masks never rises on a rail left
+* over from the verify.
+xverify_a_n verify_request long_verify long_match verify_a_n vdd vss nor3
+xverify_b_n verify_match verify_mismatch verify_b_n vdd vss nor2
+xverify_n   verify_a_n verify_b_n verify_n vdd vss and2
+xverify     verify_n verify vdd vss inv wn=1.26 wp=2.52
 
 * ------------------------------------------------------------------------------
 * Array acknowledges
 * ------------------------------------------------------------------------------
 
-xca done row rst araw vdd vss celement
-xcda rd araw rst da vdd vss celement
-xcvt rv araw match rst vat vdd vss celement3
-xcvf rv araw mismatch rst vaf vdd vss celement3
-xcdl rdl araw match rst dla vdd vss celement3
+xarray_ack       done row rst array_ack vdd vss celement
+xdrive_ack       drive_request array_ack rst drive_ack vdd vss celement
+xverify_match    verify_request row match rst verify_match vdd vss celement3
+xverify_mismatch verify_request row mismatch rst verify_mismatch vdd vss celement3
+xlong_match      long_drive row match rst long_match vdd vss celement3
 
 * ------------------------------------------------------------------------------
 * Acknowledge
 * ------------------------------------------------------------------------------
 
-xak ackr ackw ack_n vdd vss nor2
-* ack leaves the macro
-xab ack_n ack vdd vss inv wn=0.84 wp=1.26
+xack_n read_ack write_ack ack_n vdd vss nor2
+xack   ack_n ack vdd vss inv wn=0.84 wp=1.26
+
+* ------------------------------------------------------------------------------
+* Floorplan wire loads
+* ------------------------------------------------------------------------------
+* The controller is about 25 um square. Each net has 8 um at 0.26 fF/um,
+* and rst, which reaches every C-element, 40 um.
+
+cw_rst rst vss 10.4f
+cw_req_n req_n vss 2.1f
+cw_req_select req_select vss 2.1f
+cw_we_n we_n vss 2.1f
+cw_read_select read_select vss 2.1f
+cw_write_select_n write_select_n vss 2.1f
+cw_read_select_n read_select_n vss 2.1f
+cw_write_select write_select vss 2.1f
+cw_read_done read_done vss 2.1f
+cw_read_done_n read_done_n vss 2.1f
+cw_read_request read_request vss 2.1f
+cw_read_ack read_ack vss 2.1f
+cw_drive_ack drive_ack vss 2.1f
+cw_drive_done drive_done vss 2.1f
+cw_drive_done_n drive_done_n vss 2.1f
+cw_drive_request drive_request vss 2.1f
+cw_drive_over drive_over vss 2.1f
+cw_verify_loop_ack verify_loop_ack vss 2.1f
+cw_verify_done verify_done vss 2.1f
+cw_drive_over_n drive_over_n vss 2.1f
+cw_verify_done_n verify_done_n vss 2.1f
+cw_verify_loop_request verify_loop_request vss 2.1f
+cw_write_ack write_ack vss 2.1f
+cw_verify_match verify_match vss 2.1f
+cw_match_held match_held vss 2.1f
+cw_match_held_n match_held_n vss 2.1f
+cw_verify_mismatch verify_mismatch vss 2.1f
+cw_long_match_n long_match_n vss 2.1f
+cw_retry retry vss 2.1f
+cw_retry_n retry_n vss 2.1f
+cw_long_match long_match vss 2.1f
+cw_long_drive long_drive vss 2.1f
+cw_loop_busy_n loop_busy_n vss 2.1f
+cw_verify_request verify_request vss 2.1f
+cw_array_ack array_ack vss 2.1f
+cw_long_verify long_verify vss 2.1f
+cw_read_drive_n read_drive_n vss 2.1f
+cw_verify_long_n verify_long_n vss 2.1f
+cw_array_request array_request vss 2.1f
+cw_write_drive write_drive vss 2.1f
+cw_precharge_on precharge_on vss 2.1f
+cw_write_drive_n write_drive_n vss 2.1f
+cw_wen_row_n wen_row_n vss 2.1f
+cw_wen_hold wen_hold vss 2.1f
+cw_drive_go drive_go vss 2.1f
+cw_wordline_go_n wordline_go_n vss 2.1f
+cw_wordline_go wordline_go vss 2.1f
+cw_wordline_open wordline_open vss 2.1f
+cw_verify_a_n verify_a_n vss 2.1f
+cw_verify_b_n verify_b_n vss 2.1f
+cw_verify_n verify_n vss 2.1f
+cw_ack_n ack_n vss 2.1f
 
 .ends

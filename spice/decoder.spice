@@ -32,24 +32,25 @@ xp13 an3 an2 p1_3 vdd vss nor2
 * ------------------------------------------------------------------------------
 * Row gates
 * ------------------------------------------------------------------------------
-* wl_en arrives last, so it takes the input next to the output.
+* wl_en arrives last, so it takes the input next to the output. Least size,
+* because wl_en switches all sixteen in every access.
 
-xn0  wl_en p0_0 p1_0 wn0  vdd vss nand3 wn=0.84 wp=0.84
-xn1  wl_en p0_1 p1_0 wn1  vdd vss nand3 wn=0.84 wp=0.84
-xn2  wl_en p0_2 p1_0 wn2  vdd vss nand3 wn=0.84 wp=0.84
-xn3  wl_en p0_3 p1_0 wn3  vdd vss nand3 wn=0.84 wp=0.84
-xn4  wl_en p0_0 p1_1 wn4  vdd vss nand3 wn=0.84 wp=0.84
-xn5  wl_en p0_1 p1_1 wn5  vdd vss nand3 wn=0.84 wp=0.84
-xn6  wl_en p0_2 p1_1 wn6  vdd vss nand3 wn=0.84 wp=0.84
-xn7  wl_en p0_3 p1_1 wn7  vdd vss nand3 wn=0.84 wp=0.84
-xn8  wl_en p0_0 p1_2 wn8  vdd vss nand3 wn=0.84 wp=0.84
-xn9  wl_en p0_1 p1_2 wn9  vdd vss nand3 wn=0.84 wp=0.84
-xn10 wl_en p0_2 p1_2 wn10 vdd vss nand3 wn=0.84 wp=0.84
-xn11 wl_en p0_3 p1_2 wn11 vdd vss nand3 wn=0.84 wp=0.84
-xn12 wl_en p0_0 p1_3 wn12 vdd vss nand3 wn=0.84 wp=0.84
-xn13 wl_en p0_1 p1_3 wn13 vdd vss nand3 wn=0.84 wp=0.84
-xn14 wl_en p0_2 p1_3 wn14 vdd vss nand3 wn=0.84 wp=0.84
-xn15 wl_en p0_3 p1_3 wn15 vdd vss nand3 wn=0.84 wp=0.84
+xn0  wl_en p0_0 p1_0 wn0  vdd vss nand3
+xn1  wl_en p0_1 p1_0 wn1  vdd vss nand3
+xn2  wl_en p0_2 p1_0 wn2  vdd vss nand3
+xn3  wl_en p0_3 p1_0 wn3  vdd vss nand3
+xn4  wl_en p0_0 p1_1 wn4  vdd vss nand3
+xn5  wl_en p0_1 p1_1 wn5  vdd vss nand3
+xn6  wl_en p0_2 p1_1 wn6  vdd vss nand3
+xn7  wl_en p0_3 p1_1 wn7  vdd vss nand3
+xn8  wl_en p0_0 p1_2 wn8  vdd vss nand3
+xn9  wl_en p0_1 p1_2 wn9  vdd vss nand3
+xn10 wl_en p0_2 p1_2 wn10 vdd vss nand3
+xn11 wl_en p0_3 p1_2 wn11 vdd vss nand3
+xn12 wl_en p0_0 p1_3 wn12 vdd vss nand3
+xn13 wl_en p0_1 p1_3 wn13 vdd vss nand3
+xn14 wl_en p0_2 p1_3 wn14 vdd vss nand3
+xn15 wl_en p0_3 p1_3 wn15 vdd vss nand3
 
 * ------------------------------------------------------------------------------
 * Word-line drivers
@@ -84,5 +85,45 @@ xr1 wl4  wl5  wl6  wl7  rn1 vdd vss nor4
 xr2 wl8  wl9  wl10 wl11 rn2 vdd vss nor4
 xr3 wl12 wl13 wl14 wl15 rn3 vdd vss nor4
 xr4 rn0 rn1 rn2 rn3 row vdd vss nand4
+
+* ------------------------------------------------------------------------------
+* Floorplan wire loads
+* ------------------------------------------------------------------------------
+* At 0.26 fF/um. The predecode lines run the height of the 16 rows.
+
+can0 an0 vss 2.1f
+can1 an1 vss 2.1f
+can2 an2 vss 2.1f
+can3 an3 vss 2.1f
+cp0_0 p0_0 vss 6.0f
+cp0_1 p0_1 vss 6.0f
+cp0_2 p0_2 vss 6.0f
+cp0_3 p0_3 vss 6.0f
+cp1_0 p1_0 vss 6.0f
+cp1_1 p1_1 vss 6.0f
+cp1_2 p1_2 vss 6.0f
+cp1_3 p1_3 vss 6.0f
+
+* row gate to driver, 3 um, and the row NOR4s to their NAND4, 10 um
+cwn0  wn0  vss 0.8f
+cwn1  wn1  vss 0.8f
+cwn2  wn2  vss 0.8f
+cwn3  wn3  vss 0.8f
+cwn4  wn4  vss 0.8f
+cwn5  wn5  vss 0.8f
+cwn6  wn6  vss 0.8f
+cwn7  wn7  vss 0.8f
+cwn8  wn8  vss 0.8f
+cwn9  wn9  vss 0.8f
+cwn10 wn10 vss 0.8f
+cwn11 wn11 vss 0.8f
+cwn12 wn12 vss 0.8f
+cwn13 wn13 vss 0.8f
+cwn14 wn14 vss 0.8f
+cwn15 wn15 vss 0.8f
+crn0 rn0 vss 2.6f
+crn1 rn1 vss 2.6f
+crn2 rn2 vss 2.6f
+crn3 rn3 vss 2.6f
 
 .ends

@@ -6,8 +6,7 @@ S {}
 E {}
 T {====================================================
 bitcell.sch   6T cell, cell ratio 3
-====================================================
-Drawn by leaves.py; edit the placement there.} -80 -420 0 0 0.4 0.4 {}
+====================================================} -80 -420 0 0 0.4 0.4 {}
 C {iopin.sym} 20 -260 0 0 {name=p1 lab=bl}
 C {iopin.sym} 880 -260 0 0 {name=p2 lab=blb}
 C {ipin.sym} -60 -200 0 0 {name=p3 lab=wl}

@@ -2,7 +2,6 @@ v {xschem version=3.4.5 file_version=1.2
 * ============================================================
 * bitcell.sym   6T cell, cell ratio 3
 * ============================================================
-* Drawn by symbols.py.
 }
 G {}
 K {type=subcircuit

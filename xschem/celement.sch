@@ -6,8 +6,7 @@ S {}
 E {}
 T {====================================================
 celement.sch   Muller C-element of 2 inputs with reset
-====================================================
-Drawn by leaves.py; edit the placement there.} -40 -320 0 0 0.4 0.4 {}
+====================================================} -40 -320 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -60 0 0 {name=p1 lab=a}
 C {ipin.sym} 0 -40 0 0 {name=p2 lab=b}
 C {ipin.sym} 0 600 0 0 {name=p3 lab=reset}

@@ -2,7 +2,6 @@ v {xschem version=3.4.5 file_version=1.2
 * ============================================================
 * celement.sym   Muller C-element of 2 inputs with reset
 * ============================================================
-* Drawn by symbols.py.
 }
 G {}
 K {type=subcircuit

@@ -6,8 +6,7 @@ S {}
 E {}
 T {====================================================
 celement4.sch   Muller C-element of 4 inputs, no reset
-====================================================
-Drawn by leaves.py; edit the placement there.} -40 -360 0 0 0.4 0.4 {}
+====================================================} -40 -360 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -100 0 0 {name=p1 lab=a}
 C {ipin.sym} 0 -80 0 0 {name=p2 lab=b}
 C {ipin.sym} 0 -60 0 0 {name=p3 lab=c}
@@ -15,14 +14,14 @@ C {ipin.sym} 0 -40 0 0 {name=p4 lab=d}
 C {opin.sym} 1540 380 0 0 {name=p5 lab=y}
 C {iopin.sym} 0 -180 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -140 0 0 {name=p7 lab=vss}
-T {stack, twice least width} 340 24 0 0 0.2 0.2 {layer=8}
-T {stack, twice least width} 340 484 0 0 0.2 0.2 {layer=8}
-T {stack, twice least width} 340 124 0 0 0.2 0.2 {layer=8}
-T {stack, twice least width} 340 584 0 0 0.2 0.2 {layer=8}
-T {stack, twice least width} 340 224 0 0 0.2 0.2 {layer=8}
-T {stack, twice least width} 340 684 0 0 0.2 0.2 {layer=8}
-T {stack, twice least width} 340 324 0 0 0.2 0.2 {layer=8}
-T {stack, twice least width} 340 784 0 0 0.2 0.2 {layer=8}
+T {series stack, least width} 340 24 0 0 0.2 0.2 {layer=8}
+T {series stack, least width} 340 484 0 0 0.2 0.2 {layer=8}
+T {series stack, least width} 340 124 0 0 0.2 0.2 {layer=8}
+T {series stack, least width} 340 584 0 0 0.2 0.2 {layer=8}
+T {series stack, least width} 340 224 0 0 0.2 0.2 {layer=8}
+T {series stack, least width} 340 684 0 0 0.2 0.2 {layer=8}
+T {series stack, least width} 340 324 0 0 0.2 0.2 {layer=8}
+T {series stack, least width} 340 784 0 0 0.2 0.2 {layer=8}
 T {keeper, least width} 600 224 0 0 0.2 0.2 {layer=8}
 T {keeper, least width} 600 484 0 0 0.2 0.2 {layer=8}
 T {keeper, least width} 590 344 0 0 0.2 0.2 {layer=8}
@@ -36,9 +35,8 @@ T {keeper, least width} 1070 604 0 0 0.2 0.2 {layer=8}
 T {output, least width} 1430 270 0 0 0.2 0.2 {layer=8}
 T {output, least width} 1430 490 0 0 0.2 0.2 {layer=8}
 T {No reset is needed because reset holds the precharge on, so every input
-is low and y follows them low. At least width the four-high stacks took
-0.58 ns to rise and 1 ns to fall across the two tree levels at tt, the
-largest share of the read after the detector, so they are twice least width.} 0 -480 0 0 0.25 0.25 {}
+is low and y follows them low. The four-high stacks are at least width,
+because energy binds and the read latency has a wide margin.} 0 -480 0 0 0.25 0.25 {}
 N 0 -100 220 -100 {lab=a}
 N 220 -100 220 0 {lab=a}
 N 220 0 220 460 {lab=a}
@@ -127,25 +125,25 @@ N 900 380 1060 380 {lab=yn}
 N 1060 380 1380 380 {lab=yn}
 N 1380 380 1380 440 {lab=yn}
 N 580 430 580 380 {lab=yn}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPSA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPSA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 0 0 1 {name=l1 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MNSA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MNSA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 460 0 1 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPSB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPSB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 100 0 1 {name=l3 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=MNSB L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=MNSB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 560 0 1 {name=l4 lab=vss}
 C {lab_wire.sym} 320 50 0 0 {name=l5 lab=ps1}
 C {lab_wire.sym} 320 510 0 0 {name=l6 lab=ns1}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MPSC L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MPSC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 200 0 1 {name=l7 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=MNSC L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=MNSC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 660 0 1 {name=l8 lab=vss}
 C {lab_wire.sym} 320 150 0 0 {name=l9 lab=ps2}
 C {lab_wire.sym} 320 610 0 0 {name=l10 lab=ns2}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPSD L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPSD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 300 0 1 {name=l11 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=MNSD L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=MNSD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 760 0 1 {name=l12 lab=vss}
 C {lab_wire.sym} 320 250 0 0 {name=l13 lab=ps3}
 C {lab_wire.sym} 320 710 0 0 {name=l14 lab=ns3}

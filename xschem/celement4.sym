@@ -2,7 +2,6 @@ v {xschem version=3.4.5 file_version=1.2
 * ============================================================
 * celement4.sym   Muller C-element of 4 inputs, no reset
 * ============================================================
-* Drawn by symbols.py.
 }
 G {}
 K {type=subcircuit

@@ -2,7 +2,6 @@ v {xschem version=3.4.5 file_version=1.2
 * ============================================================
 * precharge.sym   bitline pull-ups and equaliser
 * ============================================================
-* Drawn by symbols.py.
 }
 G {}
 K {type=subcircuit

@@ -6,8 +6,7 @@ S {}
 E {}
 T {====================================================
 write_driver.sch   cross-coupled bitline write driver
-====================================================
-Drawn by leaves.py; edit the placement there.} -40 -400 0 0 0.4 0.4 {}
+====================================================} -40 -400 0 0 0.4 0.4 {}
 C {iopin.sym} 880 -20 0 0 {name=p1 lab=bl}
 C {iopin.sym} 880 40 0 0 {name=p2 lab=blb}
 C {ipin.sym} 0 10 0 0 {name=p3 lab=d}
@@ -18,9 +17,9 @@ T {local data inverse} 140 -20 0 0 0.2 0.2 {layer=8}
 T {local data inverse} 140 80 0 0 0.2 0.2 {layer=8}
 T {local enable inverse} 140 220 0 0 0.2 0.2 {layer=8}
 T {local enable inverse} 140 320 0 0 0.2 0.2 {layer=8}
-T {feeds both pull-ups} 650 -220 0 0 0.2 0.2 {layer=8}
-T {holds the high side, least width} 480 -60 0 1 0.2 0.2 {layer=8}
-T {holds the high side, least width} 760 -120 0 0 0.2 0.2 {layer=8}
+T {feeds both pull-ups, twice the pair} 650 -220 0 0 0.2 0.2 {layer=8}
+T {holds the high side against the cell} 480 -60 0 1 0.2 0.2 {layer=8}
+T {holds the high side against the cell} 760 -120 0 0 0.2 0.2 {layer=8}
 T {low side to 10% in 0.3 ns} 300 120 0 0 0.2 0.2 {layer=8}
 T {low side to 10% in 0.3 ns} 300 220 0 0 0.2 0.2 {layer=8}
 T {low side to 10% in 0.3 ns} 840 120 0 0 0.2 0.2 {layer=8}
@@ -97,11 +96,11 @@ C {lab_pin.sym} 120 150 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 120 350 0 1 {name=l8 lab=vss}
 C {lab_wire.sym} 300 10 0 0 {name=l9 lab=dn}
 C {lab_wire.sym} 400 -190 0 0 {name=l10 lab=wn}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -190 0 0 {name=MHP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -190 0 0 {name=MHP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=l11 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -100 0 1 {name=MXL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -100 0 1 {name=MXL L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -100 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MXR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MXR L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -100 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 620 -240 0 1 {name=l14 lab=vdd}
 C {lab_wire.sym} 680 -160 0 0 {name=l15 lab=ph}

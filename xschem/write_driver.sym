@@ -2,7 +2,6 @@ v {xschem version=3.4.5 file_version=1.2
 * ============================================================
 * write_driver.sym   cross-coupled bitline write driver
 * ============================================================
-* Drawn by symbols.py.
 }
 G {}
 K {type=subcircuit

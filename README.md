@@ -73,9 +73,9 @@ row's corners is given.
 | model_sag_errors (own row) | 0 errors | 0 (model) | slow_cold, 1,000 accesses |
 | logic_protocol (own row) | 0 cases missed | 0 of 7 | RTL |
 
-signoff's table marks the rows simulated with the extracted column "met on the
-schematic", because cells around it (C-elements, kit gates) have no layout;
-each of those runs' netlists holds the extracted column. The column's own
+signoff marks a macro row "on the schematic" because cells of its bench
+(C-elements, kit gates) have no layout, and the report's note names those
+cells; every macro bench simulates the column's extraction. The column's own
 sign-off ends SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the
 column's write margin at tt, slow_cold and fast_hot, and the planted layout
 fault). The macro's ends SIGNOFF OPEN: the energy row fails, and it is the
@@ -113,13 +113,12 @@ Other targets are listed below.
 |---|---|
 | `make all` | schematic netlists, cosimulation and logic bench builds, the column layout |
 | `make pattern CORNER=slow_cold` | the pattern bench at one corner, about 18 CPU minutes |
-| `make energy-split` | the access bench at tt, then its energy split by block and its edge chain |
+| `make energy-split` | the access bench at tt, then the same deck with every block on its own supply, printed as the energy split by block and phase |
 | `make crossings` | the shortest benches at the crossings of the supply and temperature ranges |
 | `make snm300` | the read static noise margin at sf_hot with 300 samples |
 | `make sag` | the model's 10,000-access supply-sag study at tt and slow_cold, with its transistor point |
 | `make plots` | the datasheet's plots and layout pictures (after `make sag`) |
 | `make logic-flow` | sram_bist through the kit's OpenROAD flow, with its slack and violations |
-| `make schematics` | the leaf schematics and symbols, redrawn by their generators |
 
 All of these need `signoff`, the project's sign-off tool, which is installed
 on the machine and is not part of this repository. Only SIGNOFF PASS on the
@@ -142,7 +141,7 @@ The sources are laid out as follows.
 | Folder | Contents |
 |---|---|
 | layout/ | column.tcl, the Magic script that draws the bit column |
-| xschem/ | leaf schematics and symbols (bitcell, precharge, write driver, detector, C-elements) and leaves.py, symbols.py and sheet.py, which generate them |
+| xschem/ | leaf schematics and symbols (bitcell, precharge, write driver, detector, C-elements), the sources of the leaf netlists |
 | spice/ | hand-written levels: gates, decoder, column, completion trees, controller, top level |
 | rtl/ | sram_bist, the synthesisable self-test |
 | benches/ | ngspice decks, their cosimulated environments, the logic bench and the sag study's configuration |
