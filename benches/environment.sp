@@ -84,9 +84,12 @@ acount [env_done env_fast4 env_fast3 env_fast2 env_fast1 env_fast0
 * Analysis
 * ------------------------------------------------------------------------------
 * The access bench's step and options, checked there against a 20 ps step.
+* The run stops once the sequence is done. At slow_cold its fifteen accesses
+* outran 600 ns after the write began to wait for wen_seen, so the end is
+* 2 us.
 
 .option method=gear trtol=1 klu
-.tran 200p 600n
+.tran 200p 2u
 
 .control
 save req ack we a0 a3 d0 d15 vdd_macro done fast4 fast3 fast2 fast1 fast0

@@ -666,3 +666,165 @@ Against the two-core run of section 2.7, the pattern bench fell from 6,798 to
 5,136 s (1,022 to 1,051 s a run, 977 s at sf_hot) with bypass, at the same
 iterations, and is now inside its budget of 20 CPU minutes a corner. The
 column bench's 165 runs took 1,332 s where 125 of them had taken 1,437 s.
+
+4 After the periphery rework
+----------------------------
+
+The floorplan's wire loads, the pfet-set detector, the handshake-ordered
+write enable and the new benches (trip, slow_precharge, the fast
+environment answered in the deck) put the sign-off over its budget.
+``.ci/run`` on a clean clone of commit 7fa783a, with an empty HOME, on the
+machine's eight cores (``make test`` runs six jobs), ran from 2026-12-25
+19:51 to 20:45 UTC, 53.6 minutes. ``/usr/bin/time -v`` gave 17,641 s of user
+time and 312 s of system time, 299 CPU minutes against the budget of 210.
+On two cores that is about 150 minutes, past CI's limit of 120. A two-core
+run was not made, so the share of the figure that comes from six whole-macro
+runs sharing memory bandwidth, against two, is not known; in the two-core
+run of section 3 the pattern bench took 1,022 to 1,051 s a corner, and here
+1,556 to 1,776 s.
+
+The table below is doc/cpu_table.py's reading of that run's ngspice logs, as
+in section 3.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time points (rejected)
+     - Newton iterations
+     - ms a point
+     - Expansion and parsing, s
+     - Before the transient, s
+     - Elapsed, s
+   * - pattern
+     - 5
+     - 82,493 (32,214)
+     - 578,004
+     - 67.3
+     - 150
+     - 531
+     - 8,246
+   * - column
+     - 165
+     - 122,678 (51,791)
+     - 698,399
+     - 8.6
+     - 1,042
+     - 834
+     - 2,332
+   * - environment
+     - 2
+     - 13,033 (5,563)
+     - 75,614
+     - 70.1
+     - 89
+     - 168
+     - 1,472
+   * - access
+     - 5
+     - 5,461 (2,257)
+     - 30,574
+     - 66.4
+     - 224
+     - 551
+     - 1,064
+   * - startup
+     - 5
+     - 12,719 (821)
+     - 39,853
+     - 53.4
+     - 235
+     - 279
+     - 1,002
+   * - trip
+     - 40
+     - 69,687 (11,387)
+     - 247,330
+     - 8.6
+     - 323
+     - 265
+     - 961
+   * - retry
+     - 3
+     - 2,699 (809)
+     - 15,761
+     - 75.8
+     - 112
+     - 381
+     - 647
+   * - hold
+     - 2
+     - 413 (22)
+     - 2,196
+     - 88.9
+     - 69
+     - 309
+     - 348
+   * - opposite
+     - 2
+     - 702 (216)
+     - 4,036
+     - 71.8
+     - 74
+     - 131
+     - 197
+   * - column, fault verify_rails_swapped
+     - 5
+     - 9,629 (4,322)
+     - 55,407
+     - 7.0
+     - 26
+     - 21
+     - 119
+   * - slow_precharge
+     - 3
+     - 5,327 (955)
+     - 19,337
+     - 8.0
+     - 8
+     - 60
+     - 110
+   * - column, fault wordline_held_low
+     - 5
+     - 3,118 (294)
+     - 8,967
+     - 4.9
+     - 25
+     - 21
+     - 38
+   * - slow_cell
+     - 1
+     - 1,195 (551)
+     - 7,130
+     - 10.3
+     - 7
+     - 6
+     - 24
+   * - sum
+     - 243
+     - 329,154 (111,202)
+     - 1,782,608
+     - 29.5
+     - 2,383
+     - 3,559
+     - 16,560
+
+model: 35 ngspice logs with no rusage report, not counted above
+
+model, fault read_ack_at_select: 7 ngspice logs with no rusage report, not counted above
+
+snm: 200 ngspice logs with no rusage report, not counted above
+
+The pattern bench's time points rose from 54,021 to 82,493: every access
+is longer, because the rails fall through a long nfet, the trees and the
+precharge are at least size and every net carries its wire, and its points
+follow the simulated time at the 200 ps step. The column bench's 165 runs
+took 2,332 s against 1,332 s, the environment bench 1,472 s against 730 s
+with fifteen accesses where it had nine, and the new trip bench 961 s for
+its 40 samples at fast_hot. The environment bench at slow_cold also ran out
+of simulated time in this run (design failures, section 26), and its end
+moved from 600 ns to 2 us, which adds to its cost at that corner. Bringing the
+sign-off back inside 210 CPU minutes is not done; the pattern bench's step
+and the column bench's mismatch runs are the largest shares.

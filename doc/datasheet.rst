@@ -115,8 +115,8 @@ states; it takes a rail about 10 ns in, before the first request.
 ----------------------------
 
 The figures below are the worst over each row's corners in the whole sign-off
-(``.ci/run`` on a clean clone of commit 310c5bb, run from 2026-12-24 23:43
-UTC). Extracted means that the bit column was simulated from its extraction
+(``.ci/run`` on a clean clone of commit 7fa783a, run from 2026-12-25 19:51
+UTC), with the floorplan's wire load on every net outside the column. Extracted means that the bit column was simulated from its extraction
 with the decoder, completion trees and controller from their schematics. Model
 means the Python model fitted at the corner from block runs of that sign-off.
 
@@ -131,47 +131,47 @@ means the Python model fitted at the corner from block runs of that sign-off.
      - Source
    * - Read latency, req to ack
      - at most 40 ns
-     - 9.53 ns
+     - 17.20 ns
      - slow_cold
      - extracted
    * - Read latency, req to ack
      - at most 40 ns
-     - 3.27 ns
+     - 5.30 ns
      - tt
      - extracted
    * - Read cycle, latency plus return phase
      - goal 6 ns
-     - 4.14 ns
+     - 8.02 ns
      - tt
      - extracted
    * - Read cycle, req falling one gate after ack
      - goal 6 ns
-     - 5.07 ns
+     - 9.37 ns
      - tt
      - extracted
    * - Energy, flipping write and read
      - at most 10 pJ
-     - 12.49 pJ
+     - 18.59 pJ
      - tt
      - extracted
    * - Write margin, ack after the cell settles
      - at least 100 ps
-     - 6,140 ps
+     - 10,171 ps
      - fast_hot
      - extracted
    * - Write margin, 40 mismatch samples
      - at least 100 ps
-     - 6,051 ps
+     - 10,045 ps
      - fast_hot
      - extracted
    * - Drive margin, 40 mismatch samples
      - at least 0 ps
-     - 1,956 ps
+     - 3,177 ps
      - fs_cold
      - extracted
    * - Precharge residue, lower bitline as a word line opens
      - at least 95% of vdd
-     - 102.3%
+     - 100.4%
      - slow_cold, 40 samples
      - extracted
    * - Read static noise margin, mean minus 3 sigma of 40
@@ -196,13 +196,13 @@ means the Python model fitted at the corner from block runs of that sign-off.
      - extracted
    * - Standby current
      - goal 200 nA
-     - 35.6 nA
+     - 28.9 nA
      - tt
      - extracted
    * - Read cycle, model against transistors
      - within 15%
-     - 4.49%
-     - tt
+     - 6.11%
+     - slow_cold
      - model
    * - Errors in a 1,000-access sag
      - none
@@ -210,12 +210,19 @@ means the Python model fitted at the corner from block runs of that sign-off.
      - slow_cold
      - model
 
-The energy misses the specification's 10 pJ (drive 4.81, verify 4.56 and
-read 3.12 pJ at tt). It stands on the pending list (signoff/pending) with
-every other item not met. The access bench's environment lowers req 1.4 ns
-after ack rises, while the precharge is already restoring the bitlines, so its
-read cycle of 4.14 ns is shorter than the model bench's, whose req falls one
-kit gate after ack.
+The detector's trip point, and the lowest level of the high bitline against
+it, come from the trip bench; the margin is least at fast_hot, where the
+trip sits at 65% of vdd, and is 46.2 mV in the worst of 40 samples there.
+With 120 fF more on each bitline the write and read still complete, slower,
+and the lower bitline is above the trip point at every word line's rise
+(row slow_precharge).
+
+The energy misses the specification's 10 pJ (drive 7.41, verify 6.15 and
+read 5.03 pJ at tt), and the read cycle misses its 6 ns goal. The energy
+stands on the pending list (signoff/pending) with every other item not met;
+its split by block is in the design failures, section 23. The access bench's
+environment lowers req 1.4 ns after ack rises, so its read cycle is shorter
+than the model bench's, whose req falls one kit gate after ack.
 
 5 Model
 -------

@@ -879,3 +879,13 @@ drawn column the high bitline's lowest level in the drive is 1.47 V at
 fast_hot, the margin 199 mV, and the least of 40 samples 46 mV (``signoff
 sim signoff/sram16x16.toml trip --corner fast_hot``, 2026-12-25 19:40 UTC).
 The access bench at tt gave 18.59 pJ against 18.41 pJ before the change.
+
+26 Fast environment out of time at slow_cold
+--------------------------------------------
+
+In the whole sign-off of commit 7fa783a the environment bench printed
+fast_env_ok = 0 at slow_cold with every gap at -1, while its four reads had
+counted 64 bits: the sequence of fifteen accesses was not done by the end of
+the run at 600 ns, because a write at slow_cold now takes about 73 ns from
+req to ack (access bench, t_ack1f). The bench stops once the sequence is
+done, so its end moved to 2 us.

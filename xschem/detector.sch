@@ -18,17 +18,17 @@ C {opin.sym} 2800 180 0 0 {name=p8 lab=mf}
 C {opin.sym} 2800 220 0 0 {name=p9 lab=q}
 C {iopin.sym} -240 260 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -240 300 0 0 {name=p11 lab=vss}
-T {bitline gate} 100 4 0 0 0.2 0.2 {layer=8}
+T {bitline gate, sets the trip against the long nfet} 100 4 0 0 0.2 0.2 {layer=8}
 T {other rail, as wide as the bitline gate} 100 104 0 0 0.2 0.2 {layer=8}
-T {other rail holds this one low} 100 224 0 0 0.2 0.2 {layer=8}
-T {keeper while both rails are low} 100 324 0 0 0.2 0.2 {layer=8}
-T {reset in precharge} 100 424 0 0 0.2 0.2 {layer=8}
+T {least width, holds the losing rail low} 100 224 0 0 0.2 0.2 {layer=8}
+T {least width, keeper while both rails are low} 100 324 0 0 0.2 0.2 {layer=8}
+T {least width, reset while precharging} 100 424 0 0 0.2 0.2 {layer=8}
 T {long: trip near 0.8 V at tt} 100 524 0 0 0.2 0.2 {layer=8}
-T {bitline gate} 660 4 0 0 0.2 0.2 {layer=8}
+T {bitline gate, sets the trip against the long nfet} 660 4 0 0 0.2 0.2 {layer=8}
 T {other rail, as wide as the bitline gate} 660 104 0 0 0.2 0.2 {layer=8}
-T {other rail holds this one low} 660 224 0 0 0.2 0.2 {layer=8}
-T {keeper while both rails are low} 660 324 0 0 0.2 0.2 {layer=8}
-T {reset in precharge} 660 424 0 0 0.2 0.2 {layer=8}
+T {least width, holds the losing rail low} 660 224 0 0 0.2 0.2 {layer=8}
+T {least width, keeper while both rails are low} 660 324 0 0 0.2 0.2 {layer=8}
+T {least width, reset while precharging} 660 424 0 0 0.2 0.2 {layer=8}
 T {long: trip near 0.8 V at tt} 660 524 0 0 0.2 0.2 {layer=8}
 T {least width, two gate loads} 2300 324 0 0 0.2 0.2 {layer=8}
 T {least width, two gate loads} 2300 424 0 0 0.2 0.2 {layer=8}
@@ -40,8 +40,8 @@ T {least width, two gate loads} 2300 4 0 0 0.2 0.2 {layer=8}
 T {least width, two gate loads} 2300 124 0 0 0.2 0.2 {layer=8}
 T {least width, drives one tree input} 1760 4 0 0 0.2 0.2 {layer=8}
 T {least width, drives one tree input} 1760 104 0 0 0.2 0.2 {layer=8}
-T {drives one tree input} 1760 224 0 0 0.2 0.2 {layer=8}
-T {drives one tree input} 1760 324 0 0 0.2 0.2 {layer=8}
+T {least width, drives one tree input} 1760 224 0 0 0.2 0.2 {layer=8}
+T {least width, drives one tree input} 1760 324 0 0 0.2 0.2 {layer=8}
 T {q latch, least width} 100 624 0 0 0.2 0.2 {layer=8}
 T {q latch, least width} 100 724 0 0 0.2 0.2 {layer=8}
 T {q latch, least width} 100 844 0 0 0.2 0.2 {layer=8}
@@ -50,26 +50,26 @@ T {q latch, least width} 660 624 0 0 0.2 0.2 {layer=8}
 T {q latch, least width} 660 724 0 0 0.2 0.2 {layer=8}
 T {q latch, least width} 660 844 0 0 0.2 0.2 {layer=8}
 T {q latch, least width} 660 944 0 0 0.2 0.2 {layer=8}
-T {q output buffer} 1220 624 0 0 0.2 0.2 {layer=8}
-T {q output buffer} 1220 744 0 0 0.2 0.2 {layer=8}
-T {local data inverse} 1760 624 0 0 0.2 0.2 {layer=8}
-T {local data inverse} 1760 744 0 0 0.2 0.2 {layer=8}
+T {q output buffer, drives the pin} 1220 624 0 0 0.2 0.2 {layer=8}
+T {q output buffer, drives the pin} 1220 744 0 0 0.2 0.2 {layer=8}
+T {least width, local data inverse} 1760 624 0 0 0.2 0.2 {layer=8}
+T {least width, local data inverse} 1760 744 0 0 0.2 0.2 {layer=8}
 T {clears after the rails have reset} 100 1244 0 0 0.2 0.2 {layer=8}
 T {least width} 100 1364 0 0 0.2 0.2 {layer=8}
 T {least width} 100 1464 0 0 0.2 0.2 {layer=8}
 T {least width} 100 1564 0 0 0.2 0.2 {layer=8}
 T {least width} 660 1464 0 0 0.2 0.2 {layer=8}
 T {least width} 660 1564 0 0 0.2 0.2 {layer=8}
-T {match rail driver} 660 1244 0 0 0.2 0.2 {layer=8}
-T {match rail driver} 660 1344 0 0 0.2 0.2 {layer=8}
+T {least width, match rail driver} 660 1244 0 0 0.2 0.2 {layer=8}
+T {least width, match rail driver} 660 1344 0 0 0.2 0.2 {layer=8}
 T {clears after the rails have reset} 1220 1244 0 0 0.2 0.2 {layer=8}
 T {least width} 1220 1364 0 0 0.2 0.2 {layer=8}
 T {least width} 1220 1464 0 0 0.2 0.2 {layer=8}
 T {least width} 1220 1564 0 0 0.2 0.2 {layer=8}
 T {least width} 1780 1464 0 0 0.2 0.2 {layer=8}
 T {least width} 1780 1564 0 0 0.2 0.2 {layer=8}
-T {match rail driver} 1780 1244 0 0 0.2 0.2 {layer=8}
-T {match rail driver} 1780 1344 0 0 0.2 0.2 {layer=8}
+T {least width, match rail driver} 1780 1244 0 0 0.2 0.2 {layer=8}
+T {least width, match rail driver} 1780 1344 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=MPtA L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 0 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 60 30 0 1 {name=l2 lab=tp}

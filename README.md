@@ -36,42 +36,53 @@ from -40 to 125 C with nothing to tune.
 
 The figures below come from the whole sign-off as `.ci/run` runs it (`make
 test`: `signoff run signoff/column.toml`, then `signoff run
-signoff/sram16x16.toml`) on a clean clone of commit 614344c, run from
-2026-12-25 14:14 to 15:43 UTC, 89.1 minutes pinned to two cores. The bit
-column is drawn, and every macro bench simulates its extraction. The decoder,
-completion trees, controller and the bitcell of the snm bench are simulated
-from their schematics. The model's figures come from the Python model, fitted
-at each corner from block runs of the same sign-off. The worst figure over the
-row's corners is given.
+signoff/sram16x16.toml`) on a clean clone of commit 7fa783a, run from
+2026-12-25 19:51 to 20:45 UTC on eight cores. The bit column is drawn, and
+every macro bench simulates its extraction. Every net outside the column
+carries a wire load from the floorplan of the datasheet's layout section. The
+decoder, completion trees, controller and the bitcell of the snm bench are
+simulated from their schematics. The model's figures come from the Python
+model, fitted at each corner from block runs of the same sign-off. The worst
+figure over the row's corners is given. fast_environment missed at slow_cold
+in that run, because its fifteen accesses outran the bench's 600 ns; its
+figure is from the bench at 2 us (``signoff sim signoff/sram16x16.toml
+environment --corner slow_cold``, ENV_RUN).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | function_typical | 512 bits | 512 | tt |
 | pattern | 512 bits | 512 | all five corners |
 | startup | pass | pass | all five corners |
-| read_latency | at most 40 ns | 9.53 ns | slow_cold |
+| read_latency | at most 40 ns | 17.2 ns | slow_cold |
 | opposite_read | 16 bits | 16 | fast_hot, 1.35 and 1.95 V |
-| write_margin | at least 100 ps | 6,135 ps | fast_hot |
-| write_margin_mismatch | at least 100 ps | 6,057 ps | fast_hot, 40 samples |
+| write_margin | at least 100 ps | 10,171 ps | fast_hot |
+| write_margin_mismatch | at least 100 ps | 10,045 ps | fast_hot, 40 samples |
 | read_snm | at least 50 mV | 239.5 mV | sf_hot, 40 samples |
-| energy | at most 10 pJ | 12.49 pJ (missed) | tt |
-| model_read_cycle | within 15% | 4.49% (model) | tt; 2.89% to 4.49% over five corners |
+| energy | at most 10 pJ | 18.59 pJ (missed) | tt |
+| model_read_cycle | within 15% | 6.11% (model) | slow_cold; 5.28% to 6.11% over five corners |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL |
 | logic setup, hold slack | at least 0 | 3.00 ns, 0.153 ns | slow and fast Liberty |
 | logic_route | 0 violations | 0 | |
-| read_cycle (goal) | at most 6 ns | 4.14 ns | tt |
-| standby (goal) | at most 200 nA | 35.6 nA | tt |
+| read_cycle (goal) | at most 6 ns | 8.02 ns (missed) | tt |
+| standby (goal) | at most 200 nA | 28.9 nA | tt |
 | write_retry (own row) | pass | pass | tt, slow_cold, fast_hot |
 | slow_cell_retry (own row) | pass | pass | fs_cold |
-| fast_environment (own row) | pass | pass | slow_cold, fast_hot |
-| drive_margin (own row) | at least 0 ps | 981 ps | fast_hot |
-| drive_margin_fs_cold (own row) | at least 0 ps | 1,956 ps | fs_cold, 40 samples |
-| write_margin_fs_cold (own row) | at least 100 ps | 16,717 ps | fs_cold, 40 samples |
-| precharge_residue (own row) | at least 95% of vdd | 102.4% | slow_cold |
-| precharge_residue_mismatch (own row) | at least 95% of vdd | 102.3% | slow_cold, 40 samples |
+| fast_environment (own row) | pass | ENV_OK | slow_cold, fast_hot |
+| drive_margin (own row) | at least 0 ps | 1,301 ps | fast_hot |
+| drive_margin_fs_cold (own row) | at least 0 ps | 3,177 ps | fs_cold, 40 samples |
+| write_margin_fs_cold (own row) | at least 100 ps | 26,850 ps | fs_cold, 40 samples |
+| precharge_residue (own row) | at least 95% of vdd | 100.5% | slow_cold |
+| precharge_residue_mismatch (own row) | at least 95% of vdd | 100.4% | slow_cold, 40 samples |
+| precharge_residue_long_drive (own row) | at least 95% of vdd | 101.7% | fs_cold |
+| trip_margin (own row) | at least 0 mV | 46.2 mV | fast_hot, 40 samples |
+| slow_precharge (own row) | pass | pass | tt, fast_hot, sf_hot |
 | read_hold (own row) | 16 bits | 16 | fast_hot, sf_hot |
 | model_sag_errors (own row) | 0 errors | 0 (model) | slow_cold, 1,000 accesses |
 | logic_protocol (own row) | 0 cases missed | 0 of 7 | RTL |
+
+The read cycle goal, met at 4.14 ns before the floorplan's loads and the new
+detector, is missed: the rails fall through their long nfet only once the
+bitlines are back above the trip point, and the return phase waits for them.
 
 signoff marks a macro row "on the schematic" because cells of its bench
 (C-elements, kit gates) have no layout, and the report's note names those
@@ -79,8 +90,8 @@ cells; every macro bench simulates the column's extraction. The column's own
 sign-off ends SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the
 column's write margin at tt, slow_cold and fast_hot, and the planted layout
 fault). The macro's ends SIGNOFF OPEN: the energy row fails, and it is the
-only row on the pending list (signoff/pending), beside the item that names the
-status signoff gives the extracted rows. All five planted faults are caught: a
+only row on the pending list (signoff/pending), beside the model's temperature
+axis, which is not built. All five planted faults are caught: a
 word line held low and the verify rails swapped in the controller (by
 write_margin), a short bit count in the self-test (by logic_bench), the read
 acknowledged as soon as it is selected (by model_sag_errors, 500 errors at
@@ -92,16 +103,16 @@ ranges are in doc/crossings.rst, and the CPU cost is in doc/cpu_budget.rst.
 
 On a fresh machine, from the project's root, this builds everything and runs
 a flipping write and its read at the typical corner (1.8 V, tt, 27 C), the
-access bench, and prints their latency, cycle and energy as a short table. The run took 2 min 13 s on one core and exits 0 when the bench ran (2026-12-25).
+access bench, and prints their latency, cycle and energy as a short table. It exits 0 when the bench ran; the bench took 208 s of ngspice time at tt in the sign-off of commit 7fa783a.
 
 ```
 make typical
 ```
 
 This runs the unit tests, both sign-offs whole (the drawn column, then the
-macro) and prints the pending list. On a clean clone of commit 614344c pinned
-to two cores (`taskset -c 0,1`) it took 89.1 minutes and 177 CPU minutes
-(2026-12-25); doc/cpu_budget.rst has the run bench by bench.
+macro) and prints the pending list. On a clean clone of commit 7fa783a it took
+53.6 minutes on eight cores and 299 CPU minutes (2026-12-25), over the
+budget of 210; doc/cpu_budget.rst has the run bench by bench.
 
 ```
 make test
