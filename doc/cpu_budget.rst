@@ -828,3 +828,9 @@ of simulated time in this run (design failures, section 26), and its end
 moved from 600 ns to 2 us, which adds to its cost at that corner. Bringing the
 sign-off back inside 210 CPU minutes is not done; the pattern bench's step
 and the column bench's mismatch runs are the largest shares.
+
+After the environment bench's end moved to 2 us, ``.ci/run`` on a clean
+clone of commit d41f258, in the same way, ran from 2026-12-25 20:53 to 21:48
+UTC, 54.9 minutes, and exited 0: 17,296 s of user time and 303 s of system
+time, 293 CPU minutes, still over the budget of 210. The environment bench
+took 910 s at slow_cold and 683 s at fast_hot.

@@ -115,7 +115,7 @@ states; it takes a rail about 10 ns in, before the first request.
 ----------------------------
 
 The figures below are the worst over each row's corners in the whole sign-off
-(``.ci/run`` on a clean clone of commit 7fa783a, run from 2026-12-25 19:51
+(``.ci/run`` on a clean clone of commit d41f258, run from 2026-12-25 20:53
 UTC), with the floorplan's wire load on every net outside the column. Extracted means that the bit column was simulated from its extraction
 with the decoder, completion trees and controller from their schematics. Model
 means the Python model fitted at the corner from block runs of that sign-off.

@@ -36,17 +36,14 @@ from -40 to 125 C with nothing to tune.
 
 The figures below come from the whole sign-off as `.ci/run` runs it (`make
 test`: `signoff run signoff/column.toml`, then `signoff run
-signoff/sram16x16.toml`) on a clean clone of commit 7fa783a, run from
-2026-12-25 19:51 to 20:45 UTC on eight cores. The bit column is drawn, and
-every macro bench simulates its extraction. Every net outside the column
-carries a wire load from the floorplan of the datasheet's layout section. The
-decoder, completion trees, controller and the bitcell of the snm bench are
-simulated from their schematics. The model's figures come from the Python
-model, fitted at each corner from block runs of the same sign-off. The worst
-figure over the row's corners is given. fast_environment missed at slow_cold
-in that run, because its fifteen accesses outran the bench's 600 ns; its
-figure is from the bench at 2 us (``signoff sim signoff/sram16x16.toml
-environment --corner slow_cold``, ENV_RUN).
+signoff/sram16x16.toml`) on a clean clone of commit d41f258, run from
+2026-12-25 20:53 to 21:48 UTC on eight cores, exit 0. The bit column is
+drawn, and every macro bench simulates its extraction. Every net outside the
+column carries a wire load from the floorplan of the datasheet's layout
+section. The decoder, completion trees, controller and the bitcell of the snm
+bench are simulated from their schematics. The model's figures come from the
+Python model, fitted at each corner from block runs of the same sign-off. The
+worst figure over the row's corners is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -67,7 +64,7 @@ environment --corner slow_cold``, ENV_RUN).
 | standby (goal) | at most 200 nA | 28.9 nA | tt |
 | write_retry (own row) | pass | pass | tt, slow_cold, fast_hot |
 | slow_cell_retry (own row) | pass | pass | fs_cold |
-| fast_environment (own row) | pass | ENV_OK | slow_cold, fast_hot |
+| fast_environment (own row) | pass | pass, least gap 0.059 ns | slow_cold, fast_hot |
 | drive_margin (own row) | at least 0 ps | 1,301 ps | fast_hot |
 | drive_margin_fs_cold (own row) | at least 0 ps | 3,177 ps | fs_cold, 40 samples |
 | write_margin_fs_cold (own row) | at least 100 ps | 26,850 ps | fs_cold, 40 samples |
@@ -103,16 +100,16 @@ ranges are in doc/crossings.rst, and the CPU cost is in doc/cpu_budget.rst.
 
 On a fresh machine, from the project's root, this builds everything and runs
 a flipping write and its read at the typical corner (1.8 V, tt, 27 C), the
-access bench, and prints their latency, cycle and energy as a short table. It exits 0 when the bench ran; the bench took 208 s of ngspice time at tt in the sign-off of commit 7fa783a.
+access bench, and prints their latency, cycle and energy as a short table. It exits 0 when the bench ran; the bench took 208 s of ngspice time at tt in the sign-off of commit 7fa783a, beside five other runs.
 
 ```
 make typical
 ```
 
 This runs the unit tests, both sign-offs whole (the drawn column, then the
-macro) and prints the pending list. On a clean clone of commit 7fa783a it took
-53.6 minutes on eight cores and 299 CPU minutes (2026-12-25), over the
-budget of 210; doc/cpu_budget.rst has the run bench by bench.
+macro) and prints the pending list. On a clean clone of commit d41f258 it took
+54.9 minutes on eight cores and 293 CPU minutes (2026-12-25), over the
+budget of 210; doc/cpu_budget.rst has the cost bench by bench.
 
 ```
 make test
