@@ -78,8 +78,11 @@ worst figure over the row's corners is given.
 | logic_protocol (own row) | 0 cases missed | 0 of 7 | RTL |
 
 The read cycle goal, met at 4.14 ns before the floorplan's loads and the new
-detector, is missed: the rails fall through their long nfet only once the
-bitlines are back above the trip point, and the return phase waits for them.
+detector, is missed. Of its 8.02 ns at tt the latency is 5.30 ns and the
+return phase 2.72 ns, against 4.46 and 1.11 ns for the landed design on the
+same loads (design failures, section 19); how the return phase's growth
+divides between the rails' long reset nfet, the least-size trees and
+precharge, and the wen hold was not measured.
 
 signoff marks a macro row "on the schematic" because cells of its bench
 (C-elements, kit gates) have no layout, and the report's note names those
