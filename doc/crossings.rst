@@ -52,9 +52,13 @@ capacitors and no resistor. The snm bench sets its own supply and temperature
 
 The results below come from one ``make crossings`` run of 2026-12-25 00:50
 UTC at commit e9eaf63 (folders build/crossings/cells and
-build/crossings/macro). Every bench ran at every crossing, and the column and
-snm rows include their 40 mismatch samples. Each figure is the worst over the
-four crossings.
+build/crossings/macro). They are of the design before commit 7fa783a, which
+changed the detector, the verify and the wire loads on every net outside the
+column; the present design has not been run at the crossings, and its read
+latency at slow_cold alone, 17.20 ns in the sign-off, is longer than the
+worst below. Every bench ran at every crossing, and the column and snm rows
+include their 40 mismatch samples. Each figure is the worst over the four
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -118,5 +122,5 @@ four crossings.
 The energy and read cycle rows are set at 1.8 V, tt and 27 C only, so their
 figures at the crossings are given for information: energy 6.78 pJ (ss_rc_low)
 to 16.63 pJ (ff_rc_high), read cycle 2.98 ns (ff_high_cold) to 13.89 ns
-(ss_rc_low). No block stopped working and no row was missed at a crossing, so
-no case was added to the sign-off.
+(ss_rc_low). In that run of the earlier design no block stopped working and
+no row was missed at a crossing, so no case was added to the sign-off.

@@ -103,7 +103,10 @@ supply ramps and released with req low.
 
 The write and read below are the access bench's flipping write and its read
 at 1.8 V, tt, 27 C (``make plots`` at commit dd89cf8, 2026-12-24, when they
-were the first two accesses of a longer typical bench). pc_n low is
+were the first two accesses of a longer typical bench). The plot is of the
+design before commit 7fa783a, which changed the detector, the verify and the
+wire loads; it has not been drawn again for the present design, whose
+latency is in section 4. pc_n low is
 the precharge on, wl3 the addressed word line. The write's word line opens
 twice, once to drive and once to verify. q0 starts at 1.43 V because the bench
 begins at an operating point in which the output latch sits between its
@@ -139,7 +142,8 @@ means the Python model fitted at the corner from block runs of that sign-off.
      - 5.30 ns
      - tt
      - extracted
-   * - Read cycle, latency plus return phase
+   * - Read cycle, latency plus return phase, without the environment's
+       wait after ack
      - goal 6 ns
      - 8.02 ns
      - tt
@@ -220,9 +224,17 @@ and the lower bitline is above the trip point at every word line's rise
 The energy misses the specification's 10 pJ (drive 7.41, verify 6.15 and
 read 5.03 pJ at tt), and the read cycle misses its 6 ns goal. The energy
 stands on the pending list (signoff/pending) with every other item not met;
-its split by block is in the design failures, section 23. The access bench's
-environment lowers req 1.4 ns after ack rises, so its read cycle is shorter
-than the model bench's, whose req falls one kit gate after ack.
+its split by block is in the design failures, section 23.
+
+The read cycle is 9.37 ns at tt from req rising to ack falling, in the model
+bench's read on transistors, whose req falls one kit gate after ack. The
+sign-off's read_cycle row gives 8.02 ns from the access bench: the latency,
+5.30 ns, plus the return phase from req falling to ack falling, 2.72 ns. It
+leaves out the 1.4 ns that the bench's environment waits after ack rises
+before it lowers req. The macro works through that wait, since the precharge
+turns on as soon as the row has closed, so no environment sees a cycle of
+8.02 ns: the same read from req rising to ack falling takes about 9.4 ns
+(5.30 + 1.4 + 2.72 ns).
 
 5 Model
 -------
@@ -252,43 +264,12 @@ differences of phases fitted on their own.
      - ack
      - cell within 10% of its rails
 
-Its read cycle at each corner's own supply is compared below with one read
-cycle of the whole macro on transistors (req falling one kit gate after ack),
-from the model bench of the same sign-off.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Supply
-     - Model read cycle
-     - Transistor read cycle
-     - Error
-   * - tt
-     - 1.8 V
-     - 5.30 ns
-     - 5.07 ns
-     - 4.49%
-   * - slow_cold
-     - 1.35 V
-     - 15.83 ns
-     - 15.39 ns
-     - 2.89%
-   * - fast_hot
-     - 1.95 V
-     - 4.01 ns
-     - 3.84 ns
-     - 4.48%
-   * - fs_cold
-     - 1.35 V
-     - 10.98 ns
-     - 10.64 ns
-     - 3.20%
-   * - sf_hot
-     - 1.35 V
-     - 9.04 ns
-     - 8.67 ns
-     - 4.29%
+The model bench compares its read cycle at each corner's own supply with
+one read cycle of the whole macro on transistors, req falling one kit gate
+after ack. In the sign-off that section 4 cites, the error was 5.28% to
+6.11% over the five corners, worst at slow_cold. The model's and the
+transistors' figures at each corner of that run were not kept, so no table
+of them is given here.
 
 6 Supply sag
 ------------
@@ -309,7 +290,11 @@ mismatch samples of the column at each supply. The chain's stage delay comes
 from a block run of a 20-stage chain at the same corner.
 
 The error counts below come from ``make sag`` (run of 2026-12-24 at commit
-dd89cf8).
+dd89cf8). They, the transistor point and the plot of this section are of the
+design before commit 7fa783a, which changed the detector, the verify and the
+wire loads; the present design has not been run through ``make sag``. The
+sign-off's 1,000-access sag on the present design gave no error at
+slow_cold (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -382,13 +367,18 @@ read stability and the highest bitline leakage.
 -------
 
 All plots are drawn by doc/plots.py and doc/model_plots.py through ``make
-plots`` (run at commit dd89cf8, 2026-12-24). The first shows the read latency and write margin
-of the block runs at each corner and supply, with the model's curves.
+plots`` (run at commit dd89cf8, 2026-12-24). The supply curves and the retry
+plot, like the timing plot of section 3, are of the design before commit
+7fa783a and have not been drawn again for the present design. The first
+shows the read latency and write margin of the block runs at each corner and
+supply, with the model's curves.
 
 .. image:: supply_curves.png
 
 The read butterfly of one mismatched cell at sf, 1.35 V, 125 C, with both
 bitlines held at the supply and the word line open (snm run, sample 1 of 40).
+The cell and the snm bench have not changed since that run, apart from the
+cell's banner.
 
 .. image:: snm_butterfly.png
 
@@ -514,7 +504,9 @@ bottom edge.
 
 .. image:: column_periphery.png
 
-The pictures are drawn by doc/layout_png.py through ``make plots``.
+The pictures are drawn by doc/layout_png.py through ``make plots``, from
+the column that layout/column.tcl draws at commit df4655b (run of
+2026-12-26); the column has not changed since commit 7fa783a.
 
 10 Self-test logic
 ------------------

@@ -336,8 +336,9 @@ The model's own cases are listed below, each with the run that covers it.
        cycle is checked against one read cycle of the whole macro at the
        corner's own supply, which is none of the three at tt (1.8 V).
      - model bench, row model_read_cycle, in the whole sign-off of commit
-       310c5bb (2026-12-24): 2.89 to 4.49% over the five corners, worst at tt,
-       where the model gives 5.30 ns and the transistors 5.07 ns at 1.8 V.
+       d41f258 (2026-12-25): 5.28 to 6.11% over the five corners, worst at
+       slow_cold. That run's model and transistor figures at each corner
+       were not kept.
    * - M2
      - An inverter chain sized at 1.8 V tt for the slowest cell meets a
        slow cell at a low supply or a slow corner, where the bitline slows
@@ -346,10 +347,11 @@ The model's own cases are listed below, each with the run that covers it.
        tt and slow_cold, with the slowest cell taken at the mean plus three
        sigma of eight mismatch samples, and one transistor read at 1.35 V,
        slow_cold checks a point of the curve.
-     - ``make sag`` at commit dd89cf8 (2026-12-24): 0 self-timed and 1,776
-       chain-timed errors at tt, 0 and 5,000 at slow_cold; the transistor read
-       at 1.35 V, slow_cold gave the detector 2.182 ns and the chain 2.904 ns,
-       the model 2.189 and 2.621 ns.
+     - ``make sag`` at commit dd89cf8 (2026-12-24), on the design before
+       commit 7fa783a: 0 self-timed and 1,776 chain-timed errors at tt, 0 and
+       5,000 at slow_cold; the transistor read at 1.35 V, slow_cold gave the
+       detector 2.182 ns and the chain 2.904 ns, the model 2.189 and
+       2.621 ns. The present design has not been run through ``make sag``.
 
 5 Runs
 ------

@@ -60,7 +60,7 @@ worst figure over the row's corners is given.
 | logic_bench, logic_reset | 0 | 0, 0 | RTL |
 | logic setup, hold slack | at least 0 | 3.00 ns, 0.153 ns | slow and fast Liberty |
 | logic_route | 0 violations | 0 | |
-| read_cycle (goal) | at most 6 ns | 8.02 ns (missed) | tt |
+| read_cycle (goal) | at most 6 ns | 9.37 ns (missed) | tt, req falling one kit gate after ack |
 | standby (goal) | at most 200 nA | 28.9 nA | tt |
 | write_retry (own row) | pass | pass | tt, slow_cold, fast_hot |
 | slow_cell_retry (own row) | pass | pass | fs_cold |
@@ -77,12 +77,18 @@ worst figure over the row's corners is given.
 | model_sag_errors (own row) | 0 errors | 0 (model) | slow_cold, 1,000 accesses |
 | logic_protocol (own row) | 0 cases missed | 0 of 7 | RTL |
 
-The read cycle goal, met at 4.14 ns before the floorplan's loads and the new
-detector, is missed. Of its 8.02 ns at tt the latency is 5.30 ns and the
-return phase 2.72 ns, against 4.46 and 1.11 ns for the landed design on the
-same loads (design failures, section 19); how the return phase's growth
-divides between the rails' long reset nfet, the least-size trees and
-precharge, and the wen hold was not measured.
+The read cycle goal is missed. Its 9.37 ns is the model bench's read of the
+whole macro on transistors at tt, from req rising to ack falling with req
+falling one kit gate after ack. The sign-off's read_cycle row prints 8.02 ns
+from the access bench: the latency, 5.30 ns, plus the return phase from req
+falling to ack falling, 2.72 ns. That sum leaves out the 1.4 ns that the
+bench's environment waits after ack rises before it lowers req, through
+which the macro is already restoring its bitlines; the same read from req
+rising to ack falling takes about 9.4 ns. Against the latency and return
+phase of 4.46 and 1.11 ns of the design before the new detector, on the same
+loads (design failures, section 19), how the growth divides between the
+rails' long reset nfet, the least-size trees and precharge, and the wen hold
+was not measured.
 
 signoff marks a macro row "on the schematic" because cells of its bench
 (C-elements, kit gates) have no layout, and the report's note names those
@@ -96,8 +102,10 @@ word line held low and the verify rails swapped in the controller (by
 write_margin), a short bit count in the self-test (by logic_bench), the read
 acknowledged as soon as it is selected (by model_sag_errors, 500 errors at
 slow_cold), and a missing bitline contact in the layout (by the column's sign-
-off). The datasheet is doc/datasheet.rst, the runs at the crossings of the
-ranges are in doc/crossings.rst, and the CPU cost is in doc/cpu_budget.rst.
+off). The datasheet is doc/datasheet.rst and the CPU cost is in
+doc/cpu_budget.rst. doc/crossings.rst has one run at the crossings of the
+ranges, of the design before commit 7fa783a; the present design has not
+been run there.
 
 ## Use
 
