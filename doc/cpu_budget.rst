@@ -834,3 +834,10 @@ clone of commit d41f258, in the same way, ran from 2026-12-25 20:53 to 21:48
 UTC, 54.9 minutes, and exited 0: 17,296 s of user time and 303 s of system
 time, 293 CPU minutes, still over the budget of 210. The environment bench
 took 910 s at slow_cold and 683 s at fast_hot.
+
+``.ci/run`` on a clean clone of commit 2a4ec55, whose circuits and benches
+are those of d41f258, with an empty HOME on eight cores, ran from
+2026-12-26 08:42 to 09:44 UTC, 61.3 minutes, and exited 0: 19,082 s of user
+time and 336 s of system time, 324 CPU minutes, over the budget of 210. It
+printed the same figures as the run of d41f258; its larger CPU time was not
+traced to a bench.

@@ -266,10 +266,46 @@ differences of phases fitted on their own.
 
 The model bench compares its read cycle at each corner's own supply with
 one read cycle of the whole macro on transistors, req falling one kit gate
-after ack. In the sign-off that section 4 cites, the error was 5.28% to
-6.11% over the five corners, worst at slow_cold. The model's and the
-transistors' figures at each corner of that run were not kept, so no table
-of them is given here.
+after ack. The figures at each corner of the sign-off that section 4 cites
+were not kept. The table below is from the model bench of the whole
+sign-off of commit 2a4ec55 (``.ci/run`` on a clean clone, 2026-12-26 08:42
+to 09:44 UTC), whose circuits are those of d41f258, since only documents
+changed between them; it printed every figure of section 4 again. The
+model reads 5.3 to 6.1% short of the transistors at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - Model read cycle
+     - Transistor read cycle
+     - Error
+   * - tt
+     - 1.8 V
+     - 8.85 ns
+     - 9.37 ns
+     - 5.59%
+   * - slow_cold
+     - 1.35 V
+     - 27.81 ns
+     - 29.61 ns
+     - 6.11%
+   * - fast_hot
+     - 1.95 V
+     - 6.64 ns
+     - 7.01 ns
+     - 5.28%
+   * - fs_cold
+     - 1.35 V
+     - 18.30 ns
+     - 19.44 ns
+     - 5.88%
+   * - sf_hot
+     - 1.35 V
+     - 15.85 ns
+     - 16.76 ns
+     - 5.44%
 
 6 Supply sag
 ------------

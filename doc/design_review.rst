@@ -336,9 +336,9 @@ The model's own cases are listed below, each with the run that covers it.
        cycle is checked against one read cycle of the whole macro at the
        corner's own supply, which is none of the three at tt (1.8 V).
      - model bench, row model_read_cycle, in the whole sign-off of commit
-       d41f258 (2026-12-25): 5.28 to 6.11% over the five corners, worst at
-       slow_cold. That run's model and transistor figures at each corner
-       were not kept.
+       2a4ec55 (2026-12-26): 5.28 to 6.11% over the five corners, worst at
+       slow_cold, where the model gives 27.81 ns and the transistors
+       29.61 ns at 1.35 V; at tt 8.85 against 9.37 ns at 1.8 V.
    * - M2
      - An inverter chain sized at 1.8 V tt for the slowest cell meets a
        slow cell at a low supply or a slow corner, where the bitline slows
